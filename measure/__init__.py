@@ -1,0 +1,1 @@
+"""Carrier and reader measurements for the revtag benches."""

@@ -1,0 +1,233 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from measure import carrier, frame, reader
+from measure.port import port_figures
+from measure.waves import WaveformError, read_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+F = carrier.CARRIER_HZ
+W = 2 * math.pi * F
+
+
+def sampled(cycles=20, points=64, start=0.0):
+    return start + np.arange(cycles * points + 1) / (points * F)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+# LINEAR LOADS IN NGSPICE
+
+def simulate_load(tmp_path, **values):
+    with open(os.path.join(CASES, "linear_load.sp")) as handle:
+        deck = handle.read().replace("../../bench/", os.path.join(ROOT, "bench") + "/")
+    params = " ".join(f"{name} = {value}" for name, value in values.items())
+    deck = deck.replace(".param rseries = 40 cseries = 0.5p rshunt = 1e12 cshunt = 1f", f".param {params}")
+    assert params in deck
+    path = tmp_path / "load.sp"
+    path.write_text(deck)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return port_figures(str(tmp_path / "port.txt"), za=complex(30, 345))
+
+
+def expected(rseries, cseries, rshunt, cshunt):
+    z_series = rseries + 1 / (1j * W * cseries)
+    return 1 / (1 / z_series + 1 / rshunt + 1j * W * cshunt)
+
+
+@pytest.mark.parametrize("values", [
+    {"rseries": 40, "cseries": 0.5e-12, "rshunt": 1e12, "cshunt": 1e-18},
+    {"rseries": 1e-3, "cseries": 1e-6, "rshunt": 3000, "cshunt": 0.5e-12},
+])
+def test_linear_load_through_antenna(tmp_path, values):
+    figures = simulate_load(tmp_path, **values)
+    z = complex(figures["z_re_ohm"], figures["z_im_ohm"])
+    want = expected(**values)
+    assert abs(z - want) / abs(want) < 0.01
+    assert abs(z.real - want.real) / want.real < 0.01
+
+
+# SYNTHETIC WAVEFORMS
+
+def test_phasor_amplitude_and_phase():
+    t = sampled()
+    x = 0.8 * np.cos(W * t + 0.3)
+    p = carrier.phasor(t, x, 0.0, 20)
+    assert abs(p) == pytest.approx(0.8, rel=1e-3)
+    assert np.angle(p) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_phasor_ignores_dc_and_harmonics():
+    t = sampled()
+    x = 1.6 + 0.5 * np.cos(W * t) + 0.2 * np.cos(2 * W * t)
+    assert abs(carrier.phasor(t, x, 0.0, 20)) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_phasor_window_outside_record():
+    t = sampled(cycles=5)
+    with pytest.raises(WaveformError):
+        carrier.phasor(t, np.cos(W * t), 0.0, 6)
+
+
+def test_capacitive_load_has_negative_reactance():
+    t = sampled()
+    v = np.cos(W * t)
+    i = 1e-3 * np.cos(W * t + 0.5)
+    z = carrier.impedance(carrier.phasor(t, v, 0, 20), carrier.phasor(t, i, 0, 20))
+    rp, cp = carrier.parallel_rc(z)
+    assert z.imag < 0 and cp > 0
+    assert abs(z) == pytest.approx(1000, rel=1e-3)
+
+
+def test_inductive_load_has_positive_reactance():
+    t = sampled()
+    z = carrier.impedance(carrier.phasor(t, np.cos(W * t), 0, 20),
+                          carrier.phasor(t, 1e-3 * np.cos(W * t - 0.5), 0, 20))
+    assert z.imag > 0
+    assert carrier.parallel_rc(z)[1] < 0
+
+
+def test_reflection_sign_and_match():
+    za = complex(30, 345)
+    assert abs(carrier.reflection(za.conjugate(), za)) < 1e-12
+    assert carrier.reflection(complex(10, -345), za).real < 0
+    assert carrier.reflection(complex(90, -345), za).real > 0
+    assert abs(carrier.reflection(za, za)) > 0.9
+
+
+def test_delivered_power_of_a_resistor():
+    v = 0.8 + 0j
+    assert carrier.delivered_power(v, v / 3000) == pytest.approx(0.8 ** 2 / 6000)
+
+
+def test_antenna_impedance_includes_inductor_loss():
+    za = carrier.antenna_impedance(30, 60e-9)
+    assert za.imag == pytest.approx(W * 60e-9)
+    assert za.real == pytest.approx(30 + W * 60e-9 / 30)
+
+
+def test_port_figures_efficiency(tmp_path):
+    t = sampled()
+    v = 0.8 * np.cos(W * t)
+    i = v / 3000
+    write_table(tmp_path / "port.txt", {"time": t, "v(rfp)": v / 2, "v(rfn)": -v / 2, "i(vprobe_p)": i,
+                                        "v(vrec)": np.full_like(t, 1.6), "i(vhold)": np.full_like(t, 10e-6)})
+    figures = port_figures(str(tmp_path / "port.txt"), za=complex(3000, 0))
+    assert figures["rp_kohm"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 16e-6 / (0.64 / 6000), rel=1e-3)
+    assert figures["gamma_mag"] < 1e-3
+
+
+# READER
+
+def rx_wave(pulses, delay, inverted=False, extra=()):
+    t = np.arange(0, 90e-6, 10e-9)
+    rx = np.ones_like(t)
+    for start, stop in pulses:
+        rx[(t >= start + delay) & (t < stop + delay)] = 0
+    for start, stop in extra:
+        rx[(t >= start) & (t < stop)] = 0
+    if inverted:
+        rx = 1 - rx
+    return t, 1.4 * rx
+
+
+def test_clean_rx_decodes_every_pulse():
+    t, rx = rx_wave(frame.pulses(), 0.4e-6)
+    assert reader.pulse_errors(t, rx, 0.7, frame.pulses(), 0.3e-6, 1.2e-6) == (0, 0)
+
+
+def test_inverted_rx_is_caught():
+    t, rx = rx_wave(frame.pulses(), 0.4e-6, inverted=True)
+    missed, added = reader.pulse_errors(t, rx, 0.7, frame.pulses(), 0.3e-6, 1.2e-6)
+    assert missed == len(frame.pulses()) and added > 0
+
+
+def test_missing_and_extra_pulses_in_either_order():
+    pulses = frame.pulses()
+    for dropped in (0, len(pulses) - 1):
+        kept = [p for index, p in enumerate(pulses) if index != dropped]
+        t, rx = rx_wave(kept, 0.4e-6)
+        assert reader.pulse_errors(t, rx, 0.7, pulses, 0.3e-6, 1.2e-6) == (1, 0)
+    for extra in ((1e-6, 2e-6), (86e-6, 87e-6)):
+        t, rx = rx_wave(pulses, 0.4e-6, extra=[extra])
+        assert reader.pulse_errors(t, rx, 0.7, pulses, 0.3e-6, 1.2e-6) == (0, 2)
+
+
+def test_late_rx_counts_as_missed():
+    t, rx = rx_wave(frame.pulses(), 2.0e-6)
+    missed, added = reader.pulse_errors(t, rx, 0.7, frame.pulses(), 0.3e-6, 1.2e-6)
+    assert missed == len(frame.pulses())
+
+
+def test_crossings_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    falling, rising = reader.crossings(t, np.array([1.0, 0.0, 0.0, 1.0]), 0.5)
+    assert list(falling) == [0.5] and list(rising) == [2.5]
+    falling, rising = reader.crossings(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.5)
+    assert list(rising) == [0.5] and list(falling) == [2.5]
+
+
+def test_backscatter_states_both_orders():
+    reference = 0.3 + 0.1j
+    far = reference + 0.25
+    assert list(reader.backscatter_states([reference, far], reference, 0.1)) == [0, 1]
+    assert list(reader.backscatter_states([far, reference], reference, 0.1)) == [1, 0]
+
+
+def test_frame_is_consistent():
+    pulses = frame.pulses()
+    assert len(pulses) == 12
+    assert all(stop - start == pytest.approx(3.1e-6) for start, stop in pulses)
+    assert frame.TX_START > pulses[-1][1] + frame.EDGE
+    windows = frame.backscatter_windows()
+    assert [bit for _, _, bit in windows] == list(frame.FM0_LEVELS)
+    assert windows[-1][0] + windows[-1][1] / F < frame.STOP
+
+
+# BAD INPUTS
+
+def test_missing_file(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        read_table(str(tmp_path / "absent.txt"))
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(WaveformError, match="empty"):
+        read_table(str(tmp_path / "empty.txt"))
+
+
+def test_garbled_file(tmp_path):
+    (tmp_path / "bad.txt").write_text("time v(rfp)\n0 1\n1e-9 nan?\n")
+    with pytest.raises(WaveformError):
+        read_table(str(tmp_path / "bad.txt"))
+
+
+def test_short_row(tmp_path):
+    (tmp_path / "short.txt").write_text("time v(rfp) v(rfn)\n0 1 2\n1e-9 1\n")
+    with pytest.raises(WaveformError, match="columns"):
+        read_table(str(tmp_path / "short.txt"))
+
+
+def test_post_script_fails_on_missing_waveform(tmp_path):
+    result = subprocess.run(["python3", "-m", "measure.rect", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such waveform file" in result.stderr
