@@ -1,0 +1,83 @@
+frontend: whole front end through a reader frame and a backscatter reply at -8 dBm
+.param pav_dbm = -8
+.param iload = 5u
+.param clock_period = 390.625n
+.param clock_width = 20n
+
+.include bench/antenna.inc
+.include bench/wires.inc
+.include bench/frame.inc
+.include design/revtag.spice
+
+xtag rfp rfn vrec vreg vref tx rx 0 revtag
+
+* REFERENCE
+* A nanowatt reference gives 0.70 V through about 1 Mohm.
+vref_source vref_drive 0 0.7
+rref vref_drive vref 1meg
+
+* LOGIC
+* tx from the logic's output stage, rx into a gate input, and the logic's supply current
+* drawn as a 2.56 MHz train of short pulses whose average is iload.
+rtx tx_drive tx 5k
+crx rx 0 5f
+iclock vreg 0 pulse(0 {iload*clock_period/clock_width} 10n 2n 2n {clock_width - 2n} {clock_period})
+
+* CW STEADY STATE
+.ic v(vrec)=1.85 v(vreg)=1.4 v(xtag.vdref)=0.25 v(xtag.venv)=0.29
+
+.tran 10n {frame_stop} 0 50p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+
+* REGULATED RAIL AND STORE
+meas tran vreg_low min v(vreg) from=5u
+meas tran vreg_high max v(vreg) from=5u
+meas tran vrec_a find v(vrec) at=67.5u
+meas tran vrec_b find v(vrec) at=80u
+let drift = (vrec_b - vrec_a)*1000
+echo "vreg_min = $&vreg_low"
+echo "vreg_max = $&vreg_high"
+echo "vrec_drift_mv = $&drift"
+
+* CARRIER WINDOWS
+let first = floor(mean(time lt 3.4u)*length(time))
+let last = floor(mean(time lt 4.6u)*length(time)) + 1
+let vp = v(rfp)[first,last]
+let vn = v(rfn)[first,last]
+let ip = i(vprobe_p)[first,last]
+let tcut = time[first,last]
+let first = floor(mean(time lt 80.9u)*length(time))
+let last = length(time) - 1
+let bsvp = v(rfp)[first,last]
+let bsvn = v(rfn)[first,last]
+let bsip = i(vprobe_p)[first,last]
+let bstime = time[first,last]
+let rx = v(rx)
+let vreg = v(vreg)
+let vrec = v(vrec)
+let tx = v(tx)
+setplot new
+let time = tran1.tcut
+let v(rfp) = tran1.vp
+let v(rfn) = tran1.vn
+let i(vprobe_p) = tran1.ip
+setscale time
+wrdata port_ref.txt v(rfp) v(rfn) i(vprobe_p)
+setplot new
+let time = tran1.bstime
+let v(rfp) = tran1.bsvp
+let v(rfn) = tran1.bsvn
+let i(vprobe_p) = tran1.bsip
+setscale time
+wrdata port_bs.txt v(rfp) v(rfn) i(vprobe_p)
+
+* SLOW SIGNALS
+setplot tran1
+linearize rx vreg vrec tx
+wrdata slow.txt rx vreg vrec tx
+.endc
+.end

@@ -1,0 +1,57 @@
+gamma: reflection of the whole front end in both data states at -8 dBm
+.param pav_dbm = -8
+.param iload = 5u
+.param clock_period = 390.625n
+.param clock_width = 20n
+
+.include bench/antenna.inc
+.include bench/wires.inc
+.include design/revtag.spice
+
+xtag rfp rfn vrec vreg vref tx rx 0 revtag
+venvelope env 0 1
+vref_source vref_drive 0 0.7
+rref vref_drive vref 1meg
+vtx tx_drive 0 pwl(0 0 4u 0 4.005u {vreg})
+rtx tx_drive tx 5k
+crx rx 0 5f
+iclock vreg 0 pulse(0 {iload*clock_period/clock_width} 10n 2n 2n {clock_width - 2n} {clock_period})
+
+.ic v(vrec)=1.85 v(vreg)=1.4 v(xtag.vdref)=0.25 v(xtag.venv)=0.29
+.tran 10n 8u 0 50p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+
+* STEADY WINDOWS
+* 915 carrier cycles (1 us) at the end of each state
+let first = floor(mean(time lt 2.95u)*length(time))
+let last = floor(mean(time lt 4.0u)*length(time)) + 1
+let vp = v(rfp)[first,last]
+let vn = v(rfn)[first,last]
+let ip = i(vprobe_p)[first,last]
+let tcut = time[first,last]
+let first = floor(mean(time lt 6.95u)*length(time))
+let last = length(time) - 1
+let hvp = v(rfp)[first,last]
+let hvn = v(rfn)[first,last]
+let hip = i(vprobe_p)[first,last]
+let htime = time[first,last]
+setplot new
+let time = tran1.tcut
+let v(rfp) = tran1.vp
+let v(rfn) = tran1.vn
+let i(vprobe_p) = tran1.ip
+setscale time
+wrdata port_low.txt v(rfp) v(rfn) i(vprobe_p)
+setplot new
+let time = tran1.htime
+let v(rfp) = tran1.hvp
+let v(rfn) = tran1.hvn
+let i(vprobe_p) = tran1.hip
+setscale time
+wrdata port_high.txt v(rfp) v(rfn) i(vprobe_p)
+.endc
+.end
