@@ -22,6 +22,8 @@ rref vref_drive vref 1meg
 rtx tx_drive tx 5k
 crx rx 0 5f
 iclock vreg 0 pulse(0 {iload*clock_period/clock_width} 10n 2n 2n {clock_width - 2n} {clock_period})
+* the load's average in the operating point, handed over to the train at its first edge
+iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
 
 * CW STEADY STATE
 .ic v(vrec)=1.85 v(vreg)=1.4 v(xtag.vdref)=0.25 v(xtag.venv)=0.29

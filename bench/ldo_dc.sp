@@ -21,19 +21,37 @@ iload vreg 0 {iload}
 * so the operating point is seeded here and checked below before any figure is printed.
 .nodeset v(xbias.nd)=0.45 v(xbias.nk)=0.9 v(vreg)=1.4 v(xldo.fb)=0.7
 
+* Newton from the seeds, gmin stepping and source stepping can all run the divider's voltage
+* coefficient away and stop at a nonsense point (vreg above vrec), so each operating point comes
+* from a 200 us transient. A dc sweep of iload failed the same way between steps, so every load
+* is a fresh operating point.
 .control
-op
-let bias_on = v(xbias.nd) gt 0.3
-let ratio_ok = abs(v(xldo.fb)/v(vreg) - 0.5) lt 0.01
-let rails_ok = (v(vreg) lt v(vrec)) and (v(vreg) gt 0)
-if bias_on and ratio_ok and rails_ok
-  dc iload 0.5u 5u 0.25u
-  meas dc vreg_low min v(vreg)
-  meas dc vreg_high max v(vreg)
-  echo "vout_min = $&vreg_low"
-  echo "vout_max = $&vreg_high"
-else
-  echo "false operating point: vreg $&v(vreg), fb $&v(xldo.fb), bias diode $&v(xbias.nd)"
+optran 0 0 0 100n 200u 0
+set low = 10
+set high = 0
+set valid = 1
+foreach load 0.5u 0.75u 1u 1.25u 1.5u 1.75u 2u 2.25u 2.5u 2.75u 3u 3.25u 3.5u 3.75u 4u 4.25u 4.5u 4.75u 5u
+  alter iload dc = $load
+  op
+  let bias_on = v(xbias.nd) gt 0.3
+  let ratio_ok = abs(v(xldo.fb)/v(vreg) - 0.5) lt 0.01
+  let rails_ok = (v(vreg) lt v(vrec)) and (v(vreg) gt 0)
+  let out = v(vreg)
+  if bias_on and ratio_ok and rails_ok
+    if out lt $low
+      set low = "$&out"
+    end
+    if out gt $high
+      set high = "$&out"
+    end
+  else
+    set valid = 0
+    echo "false operating point at $load: vreg $&v(vreg), fb $&v(xldo.fb), bias diode $&v(xbias.nd)"
+  end
+end
+if $valid
+  echo "vout_min = $low"
+  echo "vout_max = $high"
 end
 .endc
 .end

@@ -19,12 +19,19 @@ iload vreg 0 {iload}
 
 .nodeset v(xbias.nd)=0.45 v(xbias.nk)=0.9 v(vreg)=1.4 v(xldo.fb)=0.7
 
+* Newton from the seeds, gmin stepping and source stepping can all run the divider's voltage
+* coefficient away and stop at a nonsense point, so the operating point comes from a 200 us
+* transient (optran below).
+
 * LOOP GAIN
 * The divider tap is no port of the ldo, so the loop cannot be cut in this deck. The reference
 * drives the + input and the tap the - input of the same pair, so the tap follows the reference
-* as H = T/(1+T), and T = H/(1-H). Near the crossing this matched a Middlebrook double injection
-* on a copy of the cell cut at the tap within 0.3 degrees.
+* as H = T/(1+T), and T = H/(1-H). Near the crossing this matched a voltage injection at the
+* tap on a copy of the cell within 1 degree (ff_hot 0.5 uA, tt 5 uA, ss_cold 0.5 uA).
+* It holds only while vref reaches nothing in the cell but the input gate. Cascode gates tied
+* to vref made this deck read crossovers of 57 to 180 kHz that the injection did not show.
 .control
+optran 0 0 0 100n 200u 0
 op
 let bias_on = v(xbias.nd) gt 0.3
 let ratio_ok = abs(v(xldo.fb)/v(vreg) - 0.5) lt 0.01

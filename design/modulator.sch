@@ -26,11 +26,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=C2 model=cap_mim_m3_1 spicep
 C {lab_pin.sym} 700 170 0 0 {name=l_XC2_c0 lab=rfn}
 C {lab_pin.sym} 700 230 0 0 {name=l_XC2_c1 lab=vwell}
 T {matches XC1} 780 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1300 200 0 0 {name=V1 model=cap_var_lvt spiceprefix=X W=5 L=1 VM=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l_XV1_c0 lab=vgate}
-C {lab_pin.sym} 1300 230 0 0 {name=l_XV1_c1 lab=vwell}
-C {lab_pin.sym} 1260 220 0 0 {name=l_XV1_b lab=vss}
-T {6 fF depleted, 42 fF accumulated} 1380 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=5 L=1 nf=1}
+C {lab_pin.sym} 1320 170 0 0 {name=l_XM14_D lab=vwell}
+C {lab_pin.sym} 1280 200 0 0 {name=l_XM14_G lab=vgate}
+C {lab_pin.sym} 1320 230 0 0 {name=l_XM14_S lab=vwell}
+C {lab_pin.sym} 1320 200 0 0 {name=l_XM14_B lab=vss}
+T {MOS varactor, depleted with tx low and inverted (about 40 fF) with tx high} 1380 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=M1 model=pfet_01v8 spiceprefix=X W=0.5 L=2 nf=1}
 C {lab_pin.sym} 1920 230 0 0 {name=l_XM1_D lab=ibias}
 C {lab_pin.sym} 1880 200 0 0 {name=l_XM1_G lab=ibias}

@@ -59,6 +59,72 @@ DC sweep of vrec, scratch runs:
   on the iptat node, before it became 1 pF). There is no gain stage, so the
   two low-frequency poles of the plan's case do not arise.
 
+Rectifier and antenna match
+---------------------------
+
+The rectifier has three cross-coupled differential stages. Each has
+nfet_01v8_lvt switches of 3 um by 0.15 um, pfet_01v8_lvt switches of 3 um by
+0.35 um (the shortest lvt PMOS), and two 0.39 pF MIMs. The NMOS bodies of the
+second and third stages sit on their stage's input, so the drawn core needs
+deep n-well there.
+
+The antenna was matched once at tt and -8 dBm to the whole loaded port
+(rectifier, envdet, modulator with tx low, wire loads) with vrec held at
+1.7 V. Ra plus the inductor's loss was set to the real part of the port
+impedance read at the carrier, and w La to minus its imaginary part, and the
+pair was iterated until it moved by under 1% (ra 880 ohm, la 341 nH). Held at
+1.8 V the port reads 934 - j1949 ohm, Rp 5.0 kohm and Cp 0.073 pF, with
+|G| under 0.01, 147 uW delivered and 54% conversion efficiency (scratch run).
+
+- The port is far less capacitive than the 0.4 to 0.6 pF the plan assumed,
+  because the rectifier and modulator together add only about 0.04 pF. Its Q
+  is about 2, so the capacitor corners barely detune it, but the antenna must
+  present 880 ohm.
+- rect holds vrec at fixed levels and interpolates the level at 10 uA. At
+  -8 dBm that level is about 3.5 V, well above the 1.95 V that the limiter
+  allows in the circuit, so the port impedance that rect prints belongs to
+  that held level, not to the clamped operating point. The frontend bench
+  prints the port at the operating point.
+
+Demodulator
+-----------
+
+envdet is a small rectifier cell into an RC. vdref is a fixed 11.5% tap of
+venv through a slower RC (time constant about 1.3 us), so it settles within
+the 5 us CW lead-in. The comparator takes inp = venv and inn = vdref, so rx is
+high with full carrier and goes low while venv is under vdref.
+
+.. list-table:: envdet, two antiphase sources through 1.5 kohm each (scratch runs)
+   :header-rows: 1
+
+   * - Corner, drive
+     - venv
+     - vdref
+     - Drop of venv in the first 0.5 us of a pulse
+   * - tt, -8 dBm
+     - 0.29 V
+     - 0.26 V
+     - 173 to 176 mV
+   * - tt, 0 dBm
+     - 0.44 V
+     - 0.39 V
+     - 219 to 225 mV
+   * - ss_cold, -8 dBm
+     - 0.28 V
+     - 0.25 V
+     - 165 to 170 mV
+   * - ss_cold, 0 dBm
+     - 0.476 V
+     - 0.41 V
+     - 234 mV
+
+The comparator's delay at 50 mV overdrive was 0.42 us at tt and 0.48 us at
+ss_cold with 75 nA of bias, and 0.58 us at tt with 50 nA, so the bias cell
+sinks 80 nA for it. Its hysteresis from hyst was 44.7 mV at tt and 44.3 mV at
+ss_cold, and 25.9 to 54.1 mV over 40 mismatch samples at ss_cold (sigma
+6.1 mV), with `signoff sim signoff/revtag.toml hyst --corner ss_cold
+--samples 40`.
+
 LDO loop at ff_hot and 0.5 uA
 -----------------------------
 
@@ -113,7 +179,62 @@ Bias headroom below the unbiased knee
    at which the limiter clamps with no bias current. pfet_01v8_lvt mirrors let
    the bias run from 0.55 V at ff_hot.
 
+Comparator delay
+   The first comparator took 0.68 us at tt, because its output mirror's
+   1 um by 1 um gate was charged by a 37 nA branch. A 0.5 um by 0.5 um mirror,
+   loads shortened from 2 to 1.5 um and a tail 1.15 times the bias current
+   brought the worst case to 0.475 us at ss_cold.
+
+Comparator hysteresis
+   A cross-to-diode load ratio of 2 gave 71 mV, above the subthreshold estimate,
+   partly from delay on the ramp. Junction areas in the netlist added about
+   4 mV more. The ratio is now 1.6, for 44.7 mV.
+
+Envelope headroom at 0 dBm
+   venv reached 0.54 V at ss_cold and 0 dBm with a 1 um by 1 um clamp device.
+   A 4 um by 1 um clamp holds it at 0.478 V and keeps at least 165 mV of drop
+   at -8 dBm.
+
+Port detuned by a placeholder
+   The first match was made with 0.15 pF standing in for envdet, far more than
+   the real cell with its wire loads, and delivered about 1 uW once the real
+   cell was in. The antenna was matched again on the real port.
+
+Slow modulator edges
+   With 1 pF coupling MIMs the varactor's bias nodes were about 1 pF each,
+   charged at 0.75 uA, so an edge took about 2 us and 1.6 pC. 0.29 pF MIMs
+   and a driver current 30 times the bias diode's bring an edge to about
+   250 ns and 0.5 pC.
+
+Varactor model overflow
+   The kit's cap_var_lvt model evaluates log(cosh(V/0.125)), which overflows
+   when a Newton iteration tries some tens of volts across it. Its operating
+   point failed at ff_hot and ss_cold, and every transient in which tx switched
+   stopped with a time step too small shortly after the first edge (gamma and
+   frontend at tt, and a 4 us deck with tx toggling, at gear, trap, gmin 1e-10
+   and rshunt 1e10 alike). The varactor is now an nfet_01v8 of 5 um by 1 um
+   with its source and drain on one terminal, depleted with tx low and inverted
+   with tx high. The same 4 us deck then ran through three tx edges, and gamma
+   printed 0.340 at tt. This is an inversion-mode MOS varactor, not the
+   accumulation varactor the specification names, and stands in
+   signoff/pending until the kit's device can be simulated.
+
 LDO margin at ff_hot and light load
    5 pF of Cc gave 46 degrees at ff_hot and 0.5 uA. 10 pF gave 52.8 degrees
    once the lvt mirrors raised the ff_hot core current to 30 nA. A 100 kohm
    nulling resistor brought it to 55.9 degrees.
+
+Time step of the carrier benches
+--------------------------------
+
+Each RF bench uses the coarsest largest step that moves vrec by under 5 mV
+against a step 2.5 times finer.
+
+- frontend, gamma and clamp: 50 ps. The first 12 us of the frontend frame at
+  tt and 5 uA (CW lead-in and the first reader pulse) were run at 50 ps and
+  20 ps from the same deck. vrec differed by at most 4.6 mV and vreg by
+  1.7 mV. The runs took 266 s and 584 s of CPU.
+- rect: 15 ps. At tt and -8 dBm, vout moved 3.2 mV against 6 ps, while 20 ps
+  moved it 5.3 mV against 8 ps. rect holds vrec at up to 3.6 V, where the
+  rectifier's switches swing harder than at the clamped operating point of
+  the other benches, and 50 ps read 230 mV low there.

@@ -1,0 +1,87 @@
+# revtag
+
+revtag is the analog front end of a passive UHF RFID tag (ISO 18000-6, 860 to
+960 MHz) in SKY130, at transistor level. It turns -8 dBm of available carrier
+at 915 MHz into a regulated 1.4 V rail for the tag's logic, recovers the
+reader's PIE data on rx, and answers by switching a MOS varactor across the
+antenna port (PSK backscatter) from tx. It is carried from the 0.5 um CMOS
+design of "Design of a Front-End System for Passive RFID Tags" (master's
+thesis, 2013), sections 3.2 to 3.5.
+
+```
+ antenna (bench)              revtag
+ Vs, Ra, L (Q 30) -+- rfp -+- rectifier ---- vrec -+- limiter <- iptat
+                   +- rfn -+                       +- store 500 pF
+                           |                       +- bias --- ibias --+
+                           |                       +- ldo ---- vreg ---+-- vreg, 100 pF --> logic
+                           |        vref 0.70 V --^                    |
+                           +- envdet -- venv, vdref -- comp (on vreg) -+-- rx --> logic
+                           +- modulator (varactor, driver on vrec) <------- tx <-- logic
+```
+
+## Blocks
+
+| Cell | Ports | Function |
+|---|---|---|
+| rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling |
+| limiter | vrec iptat vss | PMOS diode plus a poly resistor carrying PTAT current, mirrored 20:1 onto a wide NMOS shunt |
+| bias | vrec vss ibias_ldo ibias_comp ibias_mod iptat | Subthreshold beta multiplier with a capacitive kick start-up |
+| ldo | vrec vref ibias vreg vss | NMOS-input OTA, PMOS pass device, Miller capacitor with nulling resistor, 2:1 poly divider |
+| envdet | rfp rfn venv vdref vss | Small rectifier into an RC for venv, tapped RC average for vdref |
+| comp | inp inn ibias rx vreg vss | PMOS-input subthreshold comparator with cross-coupled hysteresis |
+| modulator | rfp rfn tx ibias vrec vreg vss | cap_var_lvt between two MIMs, both terminals driven in antiphase from vrec through a level shifter |
+| revtag | rfp rfn vrec vreg vref tx rx vss | Top level in design/revtag.spice, with the 500 pF store and 100 pF on vreg |
+
+Leaf cells are xschem schematics in design/. They were drafted from device
+lists with tools/spice2sch.tcl, which places each device with a label on every
+pin and its sizing reason beside it, and are kept as schematics. `make
+netlists` writes their netlists into build/netlist/.
+
+## Changes from the published design
+
+- The rectified node is capped at 1.95 V by the 1.8 V devices, so the limiter
+  clamps near 1.9 V instead of the published 2.6 V supply, and the
+  rectifier's switches are low-threshold devices.
+- The store is 500 pF so that 7 uA through a 3.1 us reader pulse droops it by
+  about 43 mV.
+- The LDO's divider is kit poly resistors instead of diode-connected PMOS,
+  because a MOS divider's ratio moves with threshold and temperature, and the
+  regulated window is only plus or minus 50 mV.
+- The LDO uses one Miller capacitor with a nulling resistor instead of direct
+  and indirect Miller compensation.
+
+## Running it
+
+The project needs `signoff`, the sign-off tool installed on these machines,
+besides ngspice, xschem, Python 3 with NumPy and pytest, Tcl and make. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off.
+
+```
+make sim BENCH=frontend CORNER=tt     # the main job: the whole front end through a reader frame
+make test                             # measurement tests (pytest)
+```
+
+`make signoff` runs every check of signoff/revtag.toml. CI (`.ci/run`) installs
+what it uses, builds the netlists, runs `make test`, then `signoff run` on
+every configuration in signoff/, and prints signoff/pending.
+
+## Benches
+
+Benches are plain ngspice decks in bench/. Every RF bench includes the same
+antenna (bench/antenna.inc: two half-sources around ground with Ra/2 and L/2
+each, inductor Q 30) and the same wire-load estimates (bench/wires.inc).
+Carrier figures come from steady-state transients read by a Fourier transform
+at 915 MHz in measure/ (Python), which the tests check against known linear
+loads simulated through the same antenna.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| rect | rectifier, envdet and modulator (tx low) with vrec held at fixed levels | vout at 10 uA, i_1v6_ua, port impedance |
+| frontend | revtag through 5 us of CW, 12 data-0 PIE symbols and 8 FM0 half-symbols, clocked load on vreg | errors, vreg_min, vreg_max, vrec drift |
+| gamma | revtag, tx low then tx high | dgamma |
+| clamp | revtag at 0 dBm from an empty store | vrec_max |
+| ldo_dc | bias and ldo, load 0.5 to 5 uA | vout_min, vout_max |
+| ldo_loop | bias and ldo, closed-loop response from vref to the divider tap | pm_deg |
+| startup | revtag, vrec ramped from zero with no carrier | t_ready_us |
+| iq | revtag, vrec held, no carrier | iq_ua |
+| hyst | comp on a slow triangle, 40 mismatch samples at ss_cold | hyst_mv |
