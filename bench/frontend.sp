@@ -28,6 +28,8 @@ iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
 * CW STEADY STATE
 .ic v(vrec)=1.85 v(vreg)=1.4 v(xtag.vdref)=0.25 v(xtag.venv)=0.29
 
+* only what the measurements read, to keep the run's memory small
+.save v(vreg) v(vrec) v(rx) v(tx) v(rfp) v(rfn) i(vprobe_p)
 .tran 10n {frame_stop} 0 50p
 
 .control

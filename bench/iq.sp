@@ -14,6 +14,8 @@ vtx tx 0 0
 crx rx 0 5f
 
 .ic v(vreg)=1.4
+* only what the measurements read, to keep the run's memory small
+.save v(vreg) i(vsupply)
 .tran 50n 50u 0 50n
 
 .control

@@ -21,6 +21,8 @@ vtramp tramp_value 0 {tramp}
 * the logic draws about 1 uA once the rail is up
 rlogic vreg 0 1.4meg
 
+* only what the measurements read, to keep the run's memory small
+.save v(vreg) v(vrec) v(tramp_value)
 .tran 50n {tstop} 0 20n
 
 .control

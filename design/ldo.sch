@@ -85,36 +85,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 860 0 0 {name=C1 model=cap_mim_m3_1 spicep
 C {lab_pin.sym} 100 830 0 0 {name=l_XC1_c0 lab=vreg}
 C {lab_pin.sym} 100 890 0 0 {name=l_XC1_c1 lab=fold}
 T {10 pF into the cascode source, not onto the pass gate} 180 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 860 0 0 {name=R1 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 700 890 0 0 {name=l_XR1_M lab=vreg}
-C {lab_pin.sym} 700 830 0 0 {name=l_XR1_P lab=d1}
-C {lab_pin.sym} 680 860 0 0 {name=l_XR1_B lab=vss}
-T {12 Mohm in eight equal segments for an exact 2:1 ratio} 780 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 860 0 0 {name=R2 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 1300 890 0 0 {name=l_XR2_M lab=d1}
-C {lab_pin.sym} 1300 830 0 0 {name=l_XR2_P lab=d2}
-C {lab_pin.sym} 1280 860 0 0 {name=l_XR2_B lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 860 0 0 {name=R3 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 1900 890 0 0 {name=l_XR3_M lab=d2}
-C {lab_pin.sym} 1900 830 0 0 {name=l_XR3_P lab=d3}
-C {lab_pin.sym} 1880 860 0 0 {name=l_XR3_B lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1080 0 0 {name=R4 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 100 1110 0 0 {name=l_XR4_M lab=d3}
-C {lab_pin.sym} 100 1050 0 0 {name=l_XR4_P lab=fb}
-C {lab_pin.sym} 80 1080 0 0 {name=l_XR4_B lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1080 0 0 {name=R5 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 700 1110 0 0 {name=l_XR5_M lab=fb}
-C {lab_pin.sym} 700 1050 0 0 {name=l_XR5_P lab=d5}
-C {lab_pin.sym} 680 1080 0 0 {name=l_XR5_B lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 1080 0 0 {name=R6 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 1300 1110 0 0 {name=l_XR6_M lab=d5}
-C {lab_pin.sym} 1300 1050 0 0 {name=l_XR6_P lab=d6}
-C {lab_pin.sym} 1280 1080 0 0 {name=l_XR6_B lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 1080 0 0 {name=R7 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 1900 1110 0 0 {name=l_XR7_M lab=d6}
-C {lab_pin.sym} 1900 1050 0 0 {name=l_XR7_P lab=d7}
-C {lab_pin.sym} 1880 1080 0 0 {name=l_XR7_B lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1300 0 0 {name=R8 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
-C {lab_pin.sym} 100 1330 0 0 {name=l_XR8_M lab=d7}
-C {lab_pin.sym} 100 1270 0 0 {name=l_XR8_P lab=vss}
-C {lab_pin.sym} 80 1300 0 0 {name=l_XR8_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 860 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} 720 830 0 0 {name=l_XM10_D lab=fold}
+C {lab_pin.sym} 680 860 0 0 {name=l_XM10_G lab=fold}
+C {lab_pin.sym} 720 890 0 0 {name=l_XM10_S lab=vss}
+C {lab_pin.sym} 720 860 0 0 {name=l_XM10_B lab=vss}
+T {clamps the compensation node when vreg rises fast at power-up, off in regulation} 780 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 860 0 0 {name=R1 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 1300 890 0 0 {name=l_XR1_M lab=vreg}
+C {lab_pin.sym} 1300 830 0 0 {name=l_XR1_P lab=d1}
+C {lab_pin.sym} 1280 860 0 0 {name=l_XR1_B lab=vss}
+T {12 Mohm in eight equal segments for an exact 2:1 ratio} 1380 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 860 0 0 {name=R2 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 1900 890 0 0 {name=l_XR2_M lab=d1}
+C {lab_pin.sym} 1900 830 0 0 {name=l_XR2_P lab=d2}
+C {lab_pin.sym} 1880 860 0 0 {name=l_XR2_B lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1080 0 0 {name=R3 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 100 1110 0 0 {name=l_XR3_M lab=d2}
+C {lab_pin.sym} 100 1050 0 0 {name=l_XR3_P lab=d3}
+C {lab_pin.sym} 80 1080 0 0 {name=l_XR3_B lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1080 0 0 {name=R4 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 700 1110 0 0 {name=l_XR4_M lab=d3}
+C {lab_pin.sym} 700 1050 0 0 {name=l_XR4_P lab=fb}
+C {lab_pin.sym} 680 1080 0 0 {name=l_XR4_B lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 1080 0 0 {name=R5 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 1300 1110 0 0 {name=l_XR5_M lab=fb}
+C {lab_pin.sym} 1300 1050 0 0 {name=l_XR5_P lab=d5}
+C {lab_pin.sym} 1280 1080 0 0 {name=l_XR5_B lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 1080 0 0 {name=R6 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 1900 1110 0 0 {name=l_XR6_M lab=d5}
+C {lab_pin.sym} 1900 1050 0 0 {name=l_XR6_P lab=d6}
+C {lab_pin.sym} 1880 1080 0 0 {name=l_XR6_B lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 1300 0 0 {name=R7 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 100 1330 0 0 {name=l_XR7_M lab=d6}
+C {lab_pin.sym} 100 1270 0 0 {name=l_XR7_P lab=d7}
+C {lab_pin.sym} 80 1300 0 0 {name=l_XR7_B lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1300 0 0 {name=R8 model=res_xhigh_po_0p35 spiceprefix=X L=260 mult=1}
+C {lab_pin.sym} 700 1330 0 0 {name=l_XR8_M lab=d7}
+C {lab_pin.sym} 700 1270 0 0 {name=l_XR8_P lab=vss}
+C {lab_pin.sym} 680 1300 0 0 {name=l_XR8_B lab=vss}

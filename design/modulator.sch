@@ -74,25 +74,25 @@ C {lab_pin.sym} 680 640 0 0 {name=l_XM7_G lab=shn}
 C {lab_pin.sym} 720 610 0 0 {name=l_XM7_S lab=vrec}
 C {lab_pin.sym} 720 640 0 0 {name=l_XM7_B lab=vrec}
 T {matches XM6} 780 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=M8 model=pfet_01v8 spiceprefix=X W=15 L=2 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=M8 model=pfet_01v8 spiceprefix=X W=30 L=2 nf=6}
 C {lab_pin.sym} 1320 670 0 0 {name=l_XM8_D lab=srcg}
 C {lab_pin.sym} 1280 640 0 0 {name=l_XM8_G lab=ibias}
 C {lab_pin.sym} 1320 610 0 0 {name=l_XM8_S lab=vrec}
 C {lab_pin.sym} 1320 640 0 0 {name=l_XM8_B lab=vrec}
-T {30 times XM1, about 2 uA, slews 0.3 pF by 1.8 V in 250 ns} 1380 630 0 0 0.25 0.25 {}
+T {60 times XM1, about 4 uA, slews 0.3 pF by 1.8 V in about 130 ns} 1380 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 640 0 0 {name=M9 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1}
 C {lab_pin.sym} 1920 670 0 0 {name=l_XM9_D lab=vgate}
 C {lab_pin.sym} 1880 640 0 0 {name=l_XM9_G lab=shn}
 C {lab_pin.sym} 1920 610 0 0 {name=l_XM9_S lab=srcg}
 C {lab_pin.sym} 1920 640 0 0 {name=l_XM9_B lab=vrec}
 T {switch} 1980 630 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 860 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=0.42 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 100 860 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=0.42 L=4 nf=1}
 C {lab_pin.sym} 120 830 0 0 {name=l_XM10_D lab=vgate}
 C {lab_pin.sym} 80 860 0 0 {name=l_XM10_G lab=shn}
 C {lab_pin.sym} 120 890 0 0 {name=l_XM10_S lab=vss}
 C {lab_pin.sym} 120 860 0 0 {name=l_XM10_B lab=vss}
 T {long L limits the falling edge and the RF load} 180 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 860 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=15 L=2 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 700 860 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=30 L=2 nf=6}
 C {lab_pin.sym} 720 890 0 0 {name=l_XM11_D lab=srcw}
 C {lab_pin.sym} 680 860 0 0 {name=l_XM11_G lab=ibias}
 C {lab_pin.sym} 720 830 0 0 {name=l_XM11_S lab=vrec}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1280 860 0 0 {name=l_XM12_G lab=shp}
 C {lab_pin.sym} 1320 830 0 0 {name=l_XM12_S lab=srcw}
 C {lab_pin.sym} 1320 860 0 0 {name=l_XM12_B lab=vrec}
 T {switch} 1380 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 860 0 0 {name=M13 model=nfet_01v8 spiceprefix=X W=0.42 L=8 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 860 0 0 {name=M13 model=nfet_01v8 spiceprefix=X W=0.42 L=4 nf=1}
 C {lab_pin.sym} 1920 830 0 0 {name=l_XM13_D lab=vwell}
 C {lab_pin.sym} 1880 860 0 0 {name=l_XM13_G lab=shp}
 C {lab_pin.sym} 1920 890 0 0 {name=l_XM13_S lab=vss}

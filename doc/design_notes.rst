@@ -125,11 +125,17 @@ ss_cold, and 25.9 to 54.1 mV over 40 mismatch samples at ss_cold (sigma
 6.1 mV), with `signoff sim signoff/revtag.toml hyst --corner ss_cold
 --samples 40`.
 
-LDO loop at ff_hot and 0.5 uA
------------------------------
+LDO
+---
 
-Worked before simulation, with the operating point of the ldo_dc deck at
-ff_hot:
+The LDO is an NMOS-input OTA (lvt pair) with a PMOS mirror on vrec, folded
+through lvt cascodes, driving a pfet_01v8 pass device of 80 um by 0.5 um. Cc
+(10 pF) runs from vreg to the cascode's source, not to the pass gate, and the
+pass gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 12
+Mohm of res_xhigh_po for vreg = 2 vref.
+
+The loop was first worked on paper at ff_hot and 0.5 uA for plain Miller
+compensation onto the pass gate, with the operating point of the ldo_dc deck:
 
 - Bias core 30 nA, OTA tail 140 nA, gm1 = 1.68 uS. Pass device at 0.68 uA
   (load, divider and the comparator's bias), gm_p = 11.2 uS. The divider gives
@@ -138,22 +144,54 @@ ff_hot:
   31 fF, far below Cc, so it does not shift p2.
 - For 55 degrees the crossover must stay at or under 0.67 p2, so
   beta gm1 / (2 pi Cc) must be at most 0.80 p2, which needs Cc of at least
-  9.4 pF. We chose a 70 um by 70 um MIM of about 10 pF, which puts the
-  crossover at 11.3 kHz (0.64 p2) and costs 32.5 degrees.
+  9.4 pF. A 70 um by 70 um MIM of about 10 pF puts the crossover at 11.3 kHz
+  and costs 32.5 degrees.
 - The right-half-plane zero gm_p / (2 pi Cc) lies at 178 kHz and costs 3.6
-  degrees. A 100 kohm nulling resistor (1/gm_p is 89 kohm) moves it into the
-  left half-plane near 1.45 MHz.
+  degrees, which a 100 kohm nulling resistor moved into the left half-plane.
 - The divider tap (3 Mohm with about 50 fF) adds a pole at 1.06 MHz, which
   costs 0.6 degrees.
-- Expected margin about 57 degrees. ldo_loop at ff_hot and 0.5 uA printed
-  55.9 degrees at 12.1 kHz.
+- Expected margin about 57 degrees. ldo_loop printed 55.9 degrees at 12.1 kHz.
+
+That loop met its margin but let vreg follow the store through a reader
+pulse (see the design failures below), so the compensation moved to the
+cascode's source. The same Cc then splits the poles without pinning the pass
+gate to vreg, and the gate follows vrec through the OTA's mirror and the
+1 pF. The 1 Mohm damps a resonance of the gate capacitance with the output
+near 180 kHz, which left only 6 dB of gain margin at tt and 5 uA without it.
+
+.. list-table:: Line step in scratch runs: vrec falls 90 mV over 3.1 us and recovers over 1 us, vreg minimum and maximum
+   :header-rows: 1
+
+   * - Version, corner and load
+     - vreg
+   * - Miller onto the pass gate, tt, 5 uA
+     - 1.3455 to 1.4069 V
+   * - 5 pF from pass gate to vrec, tt, 5 uA (pm 48.3 deg at ff_hot, 0.5 uA)
+     - 1.3520 to 1.4069 V
+   * - 20 pF from pass gate to vrec, tt, 5 uA (pm 35.5 deg at ff_hot, 0.5 uA)
+     - 1.3672 to 1.4061 V
+   * - Tail at 300 nA, tt, 5 uA (pm 38.3 deg at ff_hot, 0.5 uA)
+     - 1.3531 to 1.4164 V
+   * - Final, tt, 5 uA
+     - 1.3980 to 1.4009 V
+   * - Final, ss_cold, 5 uA
+     - 1.3968 to 1.4013 V
+   * - Final, ff_hot, 5 uA
+     - 1.3984 to 1.4011 V
+   * - Final, tt, 5 uA with the 2.56 MHz clock train
+     - 1.3839 to 1.4075 V
 
 ldo_loop does not break the loop. The divider tap and the pass gate are inside
 the cell, so the bench drives vref with an AC source and reads the tap, whose
 closed-loop response is H = T / (1 + T), and prints the margin of
-T = H / (1 - H). A voltage-and-current double injection on a copy of the cell
-cut at the tap agreed within 0.3 degrees and 0.6% in crossover at ff 0.5 uA,
-tt 5 uA and ss 1.5 uA (scratch runs).
+T = H / (1 - H). A voltage injection at the tap on a copy of the cell agreed
+within 1 degree (scratch runs at ff_hot 0.5 uA, tt 5 uA and ss_cold 0.5 uA).
+The cascode gates must not be biased from vref, or that reading is wrong.
+
+ldo_dc and ldo_loop start from `optran`, because the res_xhigh_po divider's
+voltage coefficient can lead the plain operating point to a false solution
+with vreg above vrec. ldo_dc takes a fresh operating point at each of its 19
+loads, checks each, and prints no figure if one is false.
 
 Design failures
 ---------------
@@ -218,6 +256,21 @@ Varactor model overflow
    printed 0.340 at tt. This is an inversion-mode MOS varactor, not the
    accumulation varactor the specification names, and stands in
    signoff/pending until the kit's device can be simulated.
+
+LDO follows the store in a reader pulse
+   The first whole-circuit run at tt and 5 uA showed vreg falling from 1.388
+   to 1.314 V through the first reader pulse while vrec fell about 90 mV.
+   Cc pinned the pass gate to vreg, so a fall of vrec cut the pass device's
+   Vsg, and the loop (about 13 us) could not answer within the pulse. A
+   capacitor from gate to vrec large enough to help lowered the output pole,
+   and more tail current cost margin. Compensation through the cascode's
+   source with 1 pF and 1 Mohm from gate to vrec holds vreg within 1.3968 to
+   1.4013 V through the same step at every corner.
+
+LDO gate floor at ss_cold
+   A regular-threshold cascode bias put the cascode's source at 0.63 V, so the
+   pass gate could not fall below about 0.49 V and vreg reached 1.342 V at
+   vrec 1.51 V and 5 uA. An lvt bias stack and an 80 um pass device fixed it.
 
 LDO margin at ff_hot and light load
    5 pF of Cc gave 46 degrees at ff_hot and 0.5 uA. 10 pF gave 52.8 degrees

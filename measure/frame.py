@@ -13,7 +13,7 @@ BLF = 640e3
 FM0_LEVELS = (1, 1, 0, 1, 0, 1, 0, 0)   # data 1, 0, 0, 1 from a high start
 TX_START = LEAD_IN + SYMBOLS * TARI + 1.0e-6
 TX_EDGE = 5e-9
-SETTLE = 0.35e-6         # backscatter window starts this long after each tx edge
+SETTLE = 0.45e-6         # backscatter window starts this long after each tx edge
 STOP = TX_START + len(FM0_LEVELS) / (2 * BLF) + 0.1e-6
 CARRIER_HZ = 915e6
 
