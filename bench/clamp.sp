@@ -1,7 +1,6 @@
 clamp: whole front end at 0 dBm, from an empty store and with the bias running, logic unloaded
 .param pav_dbm = 0
 .param vrec_start = 0
-.param vreg_start = 0
 
 .include bench/antenna.inc
 .include bench/wires.inc
@@ -14,7 +13,7 @@ rref vref_drive vref 1meg
 vtx tx 0 0
 crx rx 0 5f
 
-.ic v(vrec)={vrec_start} v(vreg)={vreg_start}
+.ic v(vrec)={vrec_start}
 * only what the measurements read, to keep the run's memory small
 .save v(vrec) v(vreg)
 .tran 10n 15u 0 50p
@@ -31,7 +30,6 @@ set empty_peak = "$&peak_empty"
 * The operating point holds vrec at 1.8 V with the bias and its PTAT current
 * settled, so the final knee is reached within a few us.
 alterparam vrec_start = 1.8
-alterparam vreg_start = 1.4
 reset
 tran 10n 8u 0 50p
 meas tran peak_biased max v(vrec)

@@ -26,7 +26,9 @@ iclock vreg 0 pulse(0 {iload*clock_period/clock_width} 10n 2n 2n {clock_width - 
 iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
 
 * CW STEADY STATE
-.ic v(vrec)=1.85 v(vreg)=1.4 v(xtag.vdref)=0.25 v(xtag.venv)=0.29
+* The store and the envelope nodes start precharged. vreg is left to the loop, because
+* holding it in the operating point leaves the pass gate wherever the open loop puts it.
+.ic v(vrec)=1.85 v(xtag.vdref)=0.25 v(xtag.venv)=0.29
 
 * only what the measurements read, to keep the run's memory small
 .save v(vreg) v(vrec) v(rx) v(tx) v(rfp) v(rfn) i(vprobe_p)

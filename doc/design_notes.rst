@@ -272,6 +272,47 @@ LDO gate floor at ss_cold
    pass gate could not fall below about 0.49 V and vreg reached 1.342 V at
    vrec 1.51 V and 5 uA. An lvt bias stack and an 80 um pass device fixed it.
 
+LDO start-up slowed by indirect compensation
+   With Cc on the cascode's source, startup printed 112.6 us at tt and
+   147.5 us at ss_cold after a 1 us ramp, and vreg was still at 1.335 V 100 us
+   after a 100 us ramp at ss_cold. When vreg rose at power-up, Cc lifted the
+   cascode's source to about 1 V, which cut the cascode off and left the pass
+   gate to the PMOS mirror, and the 100 nA tail then needed some tens of us to
+   pull that node back. An nfet_01v8 diode (1 um by 0.5 um) from that node to
+   ground now clamps it near one threshold. startup then printed 48.7 us at tt,
+   69.2 us at ss_cold and 34.9 us at ff_hot after a 1 us ramp. The diode leaks
+   a little in regulation, which moved ldo_dc's output from 1.3998 to 1.4039 V
+   at tt and to 1.4082 V at ff_hot, inside the window.
+
+Whole-circuit runs killed
+   Two of the six frontend runs ended with signal 9 while all six ran at once,
+   because ngspice kept every node of 1.7 million time points in memory. Every
+   bench now saves only the nodes its measurements read.
+
+Backscatter read close to its threshold
+   In the first whole-circuit runs the smallest distance of a tx-high window's
+   reflection from the CW reference was 0.109 at ss_cold and 5 uA, against a
+   decision threshold of 0.1, while gamma read 0.34 in steady state. The
+   varactor's bias nodes were still moving 0.35 us after each tx edge. The
+   driver current doubled (60 times the bias diode) and the pull-down devices
+   shortened from 8 to 4 um, and the reader's window now starts 0.45 us after
+   each edge, leaving 0.33 us (over 300 carrier cycles) to read.
+
+Limiter too slow for the 0 dBm surge
+   clamp's second window (vrec held at 1.8 V with the bias settled, then
+   0 dBm) peaked at 2.046 V at ss_cold and 2.032 V at tt about 1.3 us after
+   the carrier started, before the shunt took the rectifier's current, and
+   vrec was still creeping by 9 to 11 mV over the last 3 us. With 100 to 300 uA
+   into 500 pF, vrec rises at up to 0.6 V/us, while the shunt's gate is driven
+   by a 20:1 mirror into 23 Mohm and reaches it through only 50 fF of lead
+   capacitance. The scratch runs from an empty store fed by an ideal current
+   had not shown this, because there the knee was still rising with iptat. Not
+   fixed yet: the clamp row stands in signoff/pending. A stronger lead path
+   from vrec to the shunt's gate, or a faster mirror load, is the next attempt.
+   In the same window vreg followed vrec up to 1.87 V, because with the logic
+   unloaded only the divider's 117 nA discharges 100 pF once the pass device
+   has been pushed on by the fast rise of vrec.
+
 LDO margin at ff_hot and light load
    5 pF of Cc gave 46 degrees at ff_hot and 0.5 uA. 10 pF gave 52.8 degrees
    once the lvt mirrors raised the ff_hot core current to 30 nA. A 100 kohm

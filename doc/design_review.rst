@@ -90,8 +90,10 @@ entry says otherwise.
    * - R2
      - The clamp run ends before the PTAT current has raised the knee.
      - serious
-     - clamp refuses to print vrec_max while vrec still moves or ripples
-       at the end of the run.
+     - clamp runs two windows: 15 us from an empty store, then 8 us from vrec
+       held at 1.8 V with the bias and its PTAT current settled in the
+       operating point. It prints the higher peak only if vrec moved under
+       5 mV over the last 3 us and ripples under 20 mV.
      - clamp at every corner.
    * - R3
      - A short rect run from a precharged store reports the precharge.
@@ -103,6 +105,9 @@ entry says otherwise.
      - A gain stage ahead of the limiter's shunt forms a loop with the
        store that may ring with 5 degrees of margin.
      - serious
-     - See the limiter entry in the design notes; clamp fails on sustained
-       ripple.
-     - clamp at every corner.
+     - The limiter has no gain stage: a 20:1 mirror of the sensing diode's
+       current drives the shunt's gate through a resistor. Cut at the shunt
+       gate, the loop showed 93 to 140 degrees at 100 and 300 uA in scratch
+       runs (design notes). clamp refuses a rippling vrec.
+     - clamp at every corner; a loop-gain bench for the limiter is not built
+       yet (listed in signoff/pending).
