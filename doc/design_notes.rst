@@ -313,6 +313,15 @@ Limiter too slow for the 0 dBm surge
    unloaded only the divider's 117 nA discharges 100 pF once the pass device
    has been pushed on by the fast rise of vrec.
 
+vreg held in the operating point
+   The first clean-clone CI run had vreg rising to 1.83 to 1.90 V in every
+   frontend run, within 1 us of the start. The deck held vreg at 1.4 V in the
+   operating point, which opens the regulator's loop there, and the open loop
+   left the pass gate at 0.38 V, fully on. The frontend, gamma and clamp decks
+   now hold only the store (and envdet's nodes) and leave vreg to the loop. A
+   3 us run of the frontend deck at tt then started with vreg at 1.404 V and
+   the pass gate at 0.95 V.
+
 LDO margin at ff_hot and light load
    5 pF of Cc gave 46 degrees at ff_hot and 0.5 uA. 10 pF gave 52.8 degrees
    once the lvt mirrors raised the ff_hot core current to 30 nA. A 100 kohm

@@ -19,6 +19,24 @@ thesis, 2013), sections 3.2 to 3.5.
                            +- modulator (varactor, driver on vrec) <------- tx <-- logic
 ```
 
+## Results
+
+The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
+on a clean clone on 2026-12-22, with every analog block as transistors. Every
+figure comes from the schematic netlists with estimated wire loads. Nothing is
+drawn or extracted yet, and there is no model yet, so no figure comes from a
+layout or from the model. Rows that are not met stand in signoff/pending with
+their reasons.
+
+RESULTS_TABLE
+
+- The whole front end recovers all 12 reader pulses and returns all 8
+  backscatter half-symbols correctly at tt, ss_cold and ff_hot, at 0.5 and
+  5 uA (the frontend bench's errors figure is 0 in all six runs).
+- One frontend run (87 us of carrier at a 50 ps largest step) took
+  RUN_CPU of CPU at tt and 5 uA in that run, and the whole of CI took
+  CI_WALL on 8 cores.
+
 ## Blocks
 
 | Cell | Ports | Function |
