@@ -44,10 +44,10 @@ RESULTS_TABLE
 | rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling |
 | limiter | vrec iptat vss | PMOS diode plus a poly resistor carrying PTAT current, mirrored 20:1 onto a wide NMOS shunt |
 | bias | vrec vss ibias_ldo ibias_comp ibias_mod iptat | Subthreshold beta multiplier with a capacitive kick start-up |
-| ldo | vrec vref ibias vreg vss | NMOS-input OTA, PMOS pass device, Miller capacitor with nulling resistor, 2:1 poly divider |
+| ldo | vrec vref ibias vreg vss | NMOS-input OTA with lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, 2:1 poly divider |
 | envdet | rfp rfn venv vdref vss | Small rectifier into an RC for venv, tapped RC average for vdref |
 | comp | inp inn ibias rx vreg vss | PMOS-input subthreshold comparator with cross-coupled hysteresis |
-| modulator | rfp rfn tx ibias vrec vreg vss | cap_var_lvt between two MIMs, both terminals driven in antiphase from vrec through a level shifter |
+| modulator | rfp rfn tx ibias vrec vreg vss | MOS varactor between two MIMs, both terminals driven in antiphase from vrec through a level shifter |
 | revtag | rfp rfn vrec vreg vref tx rx vss | Top level in design/revtag.spice, with the 500 pF store and 100 pF on vreg |
 
 Leaf cells are xschem schematics in design/. They were drafted from device
@@ -65,8 +65,14 @@ netlists` writes their netlists into build/netlist/.
 - The LDO's divider is kit poly resistors instead of diode-connected PMOS,
   because a MOS divider's ratio moves with threshold and temperature, and the
   regulated window is only plus or minus 50 mV.
-- The LDO uses one Miller capacitor with a nulling resistor instead of direct
-  and indirect Miller compensation.
+- The LDO keeps a two-stage error amplifier with one compensation capacitor
+  instead of direct plus indirect Miller compensation. The capacitor runs from
+  vreg into the OTA's cascode source rather than onto the pass gate, because
+  a capacitor on the pass gate let vreg follow the store down through a
+  reader pulse.
+- The modulator's varactor is an inversion-mode nfet_01v8, because the kit's
+  accumulation varactor model (cap_var_lvt) stops ngspice's transient when
+  tx switches. This stands in signoff/pending.
 
 ## Running it
 
