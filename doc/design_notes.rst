@@ -48,8 +48,9 @@ DC sweep of vrec, scratch runs:
      - 0.620 V
 
 - With no bias current the knee sits at 0.62 to 0.83 V. The bias core was
-  run in scratch at that supply at each corner and starts there, so the tag
-  cannot stall on the unbiased knee.
+  run in scratch with its supply held at that knee at each corner, and
+  started there. The whole-circuit run from an empty store at -8 dBm that
+  would show the tag waking is not built yet.
 - The knee was left with a small positive drift (about 0.8 mV/K) to offset the
   pairing of ss with cold and ff with hot. Away from those pairings it fails:
   ss at 70 C clamps at 1.992 V at 300 uA. This is a crossing outside the three
@@ -57,7 +58,7 @@ DC sweep of vrec, scratch runs:
 - Cutting the loop at the shunt gate, with an ideal current into 500 pF, gave
   93 to 140 degrees of phase margin at 100 and 300 uA (scratch runs with 2 pF
   on the iptat node, before it became 1 pF). There is no gain stage, so the
-  two low-frequency poles of the plan's case do not arise.
+  loop has no second low-frequency pole.
 
 Rectifier and antenna match
 ---------------------------
@@ -74,9 +75,11 @@ The antenna was matched once at tt and -8 dBm to the whole loaded port
 impedance read at the carrier, and w La to minus its imaginary part, and the
 pair was iterated until it moved by under 1% (ra 880 ohm, la 341 nH). Held at
 1.8 V the port reads 934 - j1949 ohm, Rp 5.0 kohm and Cp 0.073 pF, with
-|G| under 0.01, 147 uW delivered and 54% conversion efficiency (scratch run).
+|G| under 0.01, 147 uW delivered and 54% conversion efficiency (scratch run,
+with the first modulator, whose cap_var_lvt varactor was later replaced).
+With the present modulator, gamma reads |G| of 0.057 to 0.086 with tx low.
 
-- The port is far less capacitive than the 0.4 to 0.6 pF the plan assumed,
+- The port is far less capacitive than the 0.4 to 0.6 pF first budgeted,
   because the rectifier and modulator together add only about 0.04 pF. Its Q
   is about 2, so the capacitor corners barely detune it, but the antenna must
   present 880 ohm.
