@@ -77,7 +77,8 @@ pair was iterated until it moved by under 1% (ra 880 ohm, la 341 nH). Held at
 1.8 V the port reads 934 - j1949 ohm, Rp 5.0 kohm and Cp 0.073 pF, with
 |G| under 0.01, 147 uW delivered and 54% conversion efficiency (scratch run,
 with the first modulator, whose cap_var_lvt varactor was later replaced).
-With the present modulator, gamma reads |G| of 0.057 to 0.086 with tx low.
+With the present modulator, `signoff sim signoff/revtag.toml gamma` read |G| of
+0.057 to 0.086 with tx low at the three corners.
 
 - The port is far less capacitive than the 0.4 to 0.6 pF first budgeted,
   because the rectifier and modulator together add only about 0.04 pF. Its Q
