@@ -304,9 +304,10 @@ Backscatter read close to its threshold
 
 Limiter too slow for the 0 dBm surge
    clamp's second window (vrec held at 1.8 V with the bias settled, then
-   0 dBm) peaked at 2.046 V at ss_cold and 2.032 V at tt about 1.3 us after
-   the carrier started, before the shunt took the rectifier's current, and
-   vrec was still creeping by 9 to 11 mV over the last 3 us. With 100 to 300 uA
+   0 dBm) peaked at 2.056 V at ss_cold and 2.043 V at tt about 1 us after the
+   carrier started, before the shunt took the rectifier's current, and at
+   ss_cold vrec still moved 6.8 mV over the last 3 us (second clean-clone CI
+   run). With 100 to 300 uA
    into 500 pF, vrec rises at up to 0.6 V/us, while the shunt's gate is driven
    by a 20:1 mirror into 23 Mohm and reaches it through only 50 fF of lead
    capacitance. The scratch runs from an empty store fed by an ideal current
