@@ -28,14 +28,37 @@ drawn or extracted yet, and there is no model yet, so no figure comes from a
 layout or from the model. Rows that are not met stand in signoff/pending with
 their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Unit | Where | Range over runs | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core | at least 1.6 | 3.153 | V | ff_hot | 3.153 to 3.6537 | met on the schematic | schematic |
+| Rectified output into 10 uA at -11 dBm available, extracted rectifier core | at least 1.6 |  | V |  |  | not measured (stretch) |  |
+| Regulated output, lowest over loads of 0.5 to 5 uA | at least 1.35 | 1.4023 | V | ss_cold | 1.4023 to 1.4076 | met on the schematic | schematic |
+| Regulated output, highest over loads of 0.5 to 5 uA | at most 1.45 | 1.4082 | V | ff_hot | 1.4025 to 1.4082 | met on the schematic | schematic |
+| LDO loop phase margin over the load range | at least 45 | 92.794 | deg | ff_hot iload=0.5u | 92.794 to 98.955 | met on the schematic | schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3925 | V | tt iload=5u | 1.3925 to 1.4035 | met on the schematic | schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4206 | V | ff_hot iload=5u | 1.4047 to 1.4206 | met on the schematic | schematic |
+| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 |  | V |  |  | not measured |  |
+| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 69.172 | us | ss_cold tramp=1u | 5.39 to 69.172 | met on the schematic | schematic |
+| Front-end quiescent current, logic unloaded, no data | at most 2 | 0.37639 | uA | tt | 0.37639 to 0.37639 | met on the schematic | schematic |
+| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 25.409 | mV | ss_cold sample 5 | 25.409 to 53.846 | met on the schematic | schematic |
+| Reflection coefficient difference between data states at -8 dBm, \ | G1 - G2\ |  | at least 0.2 | 0.31575 |  | 0.31575 |  |
+| Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical | at most 0 | 0 | count | tt iload=5u | 0 to 0 | met on the schematic | schematic |
+| Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm | at most 0 | 0 | count | tt iload=5u | 0 to 0 | met on the schematic | schematic |
+| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 |  | mV |  |  | not measured |  |
+| Self-checking logic bench around the model, failed checks | at most 0 |  | count |  |  | not measured |  |
+| Reset test in Icarus, outputs unknown after reset | at most 0 |  | count |  |  | not measured |  |
+| Setup slack of the routed logic at the slow corner | at least 0 |  | ns |  |  | not measured |  |
+| Hold slack of the routed logic at the slow corner | at least 0 |  | ns |  |  | not measured |  |
+| Setup slack of the routed logic at the fast corner | at least 0 |  | ns |  |  | not measured |  |
+| Hold slack of the routed logic at the fast corner | at least 0 |  | ns |  |  | not measured |  |
+| Routing violations of the logic after detailed routing | at most 0 |  | count |  |  | not measured |  |
 
 - The whole front end recovers all 12 reader pulses and returns all 8
   backscatter half-symbols correctly at tt, ss_cold and ff_hot, at 0.5 and
   5 uA (the frontend bench's errors figure is 0 in all six runs).
 - One frontend run (87 us of carrier at a 50 ps largest step) took
-  RUN_CPU of CPU at tt and 5 uA in that run, and the whole of CI took
-  CI_WALL on 8 cores.
+  about 33 minutes (1951 s of wall time on one thread in the first clean-clone run) at tt and 5 uA in that run, and the whole of CI took
+  35 minutes on 8 cores (second clean-clone run).
 
 ## Blocks
 
