@@ -15,9 +15,9 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 40 0 0 {name=R2 model=res_xhigh_po_0p35
 T {11.1 over 7.4 Mohm: tap = 0.4 vrec,
 so the knee sits near 1.90 V at 300 uA
 on vref 0.70 V; one width, so the
-ratio tracks. Each string is one
-instance: the kit's poly model is
-most of the whole circuit's CPU time} -260 -560 0 0 0.25 0.25 {}
+ratio tracks. xhigh_po: high_po would
+put over 1 pF of poly on the tap and
+undo the MIMs' compensation} -260 -560 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=vrec}
 C {lab_pin.sym} 0 70 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
@@ -66,7 +66,7 @@ N 880 130 880 160 {lab=tail}
 N 720 160 800 160 {lab=tail}
 N 800 160 880 160 {lab=tail}
 N 800 160 800 470 {lab=tail}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 90 0 0 {name=R3 model=res_xhigh_po_0p35 spiceprefix=X L=1040 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 90 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=5343 mult=1}
 T {5.9 Mohm from vrec sets about
 0.2 uA, so the amplifier
 runs before the bias cell does} 260 200 0 0 0.25 0.25 {}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 560 530 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 560 500 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 800 530 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 800 500 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -220 0 0 {name=R4 model=res_xhigh_po_0p35 spiceprefix=X L=195 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -220 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=1002 mult=1}
 T {2.2 Mohm load in two halves, so
 only half its poly capacitance sits
 on o1: half the tail across it turns
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1100 -250 0 0 {name=l34 lab=vrec}
 C {lab_pin.sym} 1080 -220 0 0 {name=l35 lab=vss}
 N 1100 -190 1100 -170 {lab=#net15}
 N 1100 -110 1100 20 {lab=o1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -140 0 0 {name=R5 model=res_xhigh_po_0p35 spiceprefix=X L=195 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -140 0 0 {name=R5 model=res_high_po_0p35 spiceprefix=X L=1002 mult=1}
 C {lab_pin.sym} 1080 -140 0 0 {name=l36 lab=vss}
 N 1100 20 1200 20 {lab=o1}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 20 0 0 {name=M7 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
