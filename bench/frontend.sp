@@ -5,7 +5,7 @@ frontend: whole front end through a reader frame and a backscatter reply at -8 d
 .param clock_width = 20n
 .param max_step = 50p
 
-.param vstore = 1.85
+.param vstore = 1.87
 .include bench/antenna.inc
 .include bench/wires.inc
 .include bench/frame.inc
@@ -34,7 +34,7 @@ iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
 .ic v(vrec)={vstore} v(xtag.vdref)=0.25 v(xtag.venv)=0.29
 
 * only what the measurements read, to keep the run's memory small
-.save v(vreg) v(vrec) v(rx) v(tx) v(rfp) v(rfn) i(vprobe_p) v(frame_backscatter) v(xtag.venv) v(xtag.vdref)
+.save v(vreg) v(vrec) v(rx) v(tx) v(rfp) v(rfn) i(vprobe_p) v(frame_settled) v(frame_reference) v(frame_backscatter) v(xtag.venv) v(xtag.vdref)
 .tran 10n {frame_stop} 0 {max_step}
 
 .control
@@ -43,14 +43,16 @@ set wr_singlescale
 set wr_vecnames
 
 * REGULATED RAIL
-meas tran vreg_low min v(vreg) from=5u
-meas tran vreg_high max v(vreg) from=5u
+let settled = v(frame_settled)[0]
+meas tran vreg_low min v(vreg) from=$&settled
+meas tran vreg_high max v(vreg) from=$&settled
 echo "vreg_min = $&vreg_low"
 echo "vreg_max = $&vreg_high"
 
 * CARRIER WINDOWS
-let first = floor(mean(time lt 3.4u)*length(time))
-let last = floor(mean(time lt 4.6u)*length(time)) + 1
+let reference_from = v(frame_reference)[0]
+let first = floor(mean(time lt reference_from)*length(time))
+let last = floor(mean(time lt reference_from + 1.2u)*length(time)) + 1
 let vp = v(rfp)[first,last]
 let vn = v(rfn)[first,last]
 let ip = i(vprobe_p)[first,last]

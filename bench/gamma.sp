@@ -4,7 +4,7 @@ gamma: reflection of the whole front end in both data states at -8 dBm
 .param clock_period = 390.625n
 .param clock_width = 20n
 
-.param vstore = 1.85
+.param vstore = 1.87
 .include bench/antenna.inc
 .include bench/wires.inc
 .include design/revtag.spice
@@ -13,7 +13,7 @@ xtag rfp rfn vrec vreg vref tx rx 0 revtag
 venvelope env 0 1
 vref_source vref_drive 0 0.7
 rref vref_drive vref 1meg
-vtx tx_drive 0 pwl(0 0 4u 0 4.005u {vreg})
+vtx tx_drive 0 pwl(0 0 2.5u 0 2.505u {vreg})
 rtx tx_drive tx 5k
 crx rx 0 5f
 iclock vreg 0 pulse(0 {iload*clock_period/clock_width} 10n 2n 2n {clock_width - 2n} {clock_period})
@@ -24,7 +24,7 @@ iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
 .ic v(vrec)={vstore} v(xtag.vdref)=0.25 v(xtag.venv)=0.29
 * only what the measurements read, to keep the run's memory small
 .save v(vreg) v(vrec) v(rfp) v(rfn) i(vprobe_p)
-.tran 10n 8u 0 50p
+.tran 10n 6.5u 0 50p
 
 .control
 run
@@ -33,13 +33,13 @@ set wr_vecnames
 
 * STEADY WINDOWS
 * 915 carrier cycles (1 us) at the end of each state
-let first = floor(mean(time lt 2.95u)*length(time))
-let last = floor(mean(time lt 4.0u)*length(time)) + 1
+let first = floor(mean(time lt 1.45u)*length(time))
+let last = floor(mean(time lt 2.5u)*length(time)) + 1
 let vp = v(rfp)[first,last]
 let vn = v(rfn)[first,last]
 let ip = i(vprobe_p)[first,last]
 let tcut = time[first,last]
-let first = floor(mean(time lt 6.95u)*length(time))
+let first = floor(mean(time lt 5.45u)*length(time))
 let last = length(time) - 1
 let hvp = v(rfp)[first,last]
 let hvn = v(rfn)[first,last]
