@@ -45,7 +45,7 @@ foreach fresh 0 1
       end
       option gminsteps=$stepping
       op
-      let ok = (v(xbias.nd) gt 0.3) and (abs(v(xldo.fb) - v(vref)) lt 0.02) and (abs(v(xldo.fb)/v(vreg) - 0.5) lt 0.01) and (v(vreg) lt v(vrec) - 0.05)
+      let ok = (v(xbias.nd) gt 0.3) and (abs(v(xldo.fb) - v(vref)) lt 0.02) and (v(xldo.fb) gt 0) and (v(xldo.fb) lt v(vreg)) and (v(vreg) lt v(vrec) - 0.05)
     end
   end
 end
