@@ -1,5 +1,6 @@
 CONFIG   := signoff/revtag.toml
 CELLS    := rectifier limiter bias ldo envdet comp modulator
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH    ?= frontend
@@ -7,7 +8,7 @@ CORNER   ?= tt
 CROSSINGS := ss_hot,ss_high_supply,ff_low_supply,ff_cold,tt_cold,tt_hot,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := rect stress clamp knee ldo_dc ldo_loop limiter_loop startup onset hyst
 
-.PHONY: all netlists sim signoff test crossings wake clean
+.PHONY: all netlists layout layout_png sim signoff test crossings wake clean
 
 all: netlists
 
@@ -19,6 +20,18 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Magic writes the generated kit cells beside the top cell, into its working folder
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/rectifier.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/rectifier.mag || { echo "no layout, see build/layout/magic.log"; exit 1; }
+
+# the GDS that signoff extract writes, after it has matched the layout
+layout_png: netlists layout
+	signoff extract $(CONFIG) rectifier
+	$(PYTHON_EXE) layout/rectifier_png.py build/extracted/rectifier.gds doc/rectifier_layout.png
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
