@@ -3,12 +3,12 @@
 * The bench drives node env (1 is full carrier, 0.1 is a 90% PIE low) and reads the
 * port current through vprobe_p and vprobe_n.
 .param fc = 915e6
-* Conjugate match to the loaded port (rectifier, envdet, modulator with tx low, wire loads)
-* at tt, -8 dBm, with vrec held at 1.7 V. Ra + rloss and w*La were set to the real part and
-* the negated imaginary part of the port impedance read at the carrier, and iterated from two
-* starting points to the same pair. With vrec held at 1.8 V the port then reflects under 0.01.
-.param ra = 880
-.param la = 341n
+* Conjugate match to the loaded port (extracted rectifier core, envdet, modulator with tx low,
+* wire loads) at tt, -8 dBm, with vrec held at 1.7 V. Ra + rloss and w*La were set to the real
+* part and the negated imaginary part of the port impedance read at the carrier, and iterated
+* until the pair moved by under 1%. The port then reflects under 0.01.
+.param ra = 502
+.param la = 283.2n
 .param rloss = {2*3.14159265*fc*la/30}
 .param pav = {1e-3*pwr(10, pav_dbm/10)}
 .param vsource = {sqrt(8*ra*pav)}

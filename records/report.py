@@ -3,7 +3,9 @@
 Run by `make crossings` after one `signoff sim` per bench into build/crossings/BENCH.
 """
 
+import glob
 import os
+import re
 import sys
 
 HEAD = """Crossings
@@ -17,6 +19,8 @@ and hyst `--samples 40`, because every row they serve is a mismatch row. The cro
 records/records.toml. Each table is signoff's own for that bench, with every row
 of the specification and of the project that the bench serves, held at the crossings
 only. A bench that printed no table is listed as not run.
+
+{antenna}
 """
 
 
@@ -28,8 +32,24 @@ def bench_table(folder, bench):
         return handle.read().strip()
 
 
+def antenna_used(folder):
+    """The bench antenna as the runs' own decks give it."""
+    pairs = set()
+    for deck in glob.glob(os.path.join(folder, "*", "spec", "*", "*", "run.sp")):
+        with open(deck) as handle:
+            text = handle.read()
+        ra = re.search(r"^\.param ra = (\S+)", text, re.MULTILINE)
+        la = re.search(r"^\.param la = (\S+)", text, re.MULTILINE)
+        if ra and la:
+            pairs.add((ra.group(1), la.group(1)))
+    if len(pairs) != 1:
+        return "The runs' decks name no single bench antenna."
+    ra, la = pairs.pop()
+    return f"The RF benches ran with the bench antenna of that time (ra = {ra} ohm, la = {la}H)."
+
+
 def main(folder, corners, benches):
-    print(HEAD.format(corners=corners))
+    print(HEAD.format(corners=corners, antenna=antenna_used(folder)))
     failed = False
     for bench in benches:
         print(bench)
