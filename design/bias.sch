@@ -160,106 +160,26 @@ N 270 -190 270 -100 {lab=ndc}
 N 270 -100 270 -10 {lab=ndc}
 N 270 -10 270 80 {lab=ndc}
 N 270 80 270 170 {lab=ndc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -460 0 0 {name=M31 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -370 0 0 {name=M32 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -280 0 0 {name=M33 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -190 0 0 {name=M34 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -100 0 0 {name=M35 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -10 0 0 {name=M36 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 80 0 0 {name=M37 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 170 0 0 {name=M38 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-N 360 -430 360 -400 {}
-N 360 -340 360 -310 {}
-N 360 -250 360 -220 {}
-N 360 -160 360 -130 {}
-N 360 -70 360 -40 {}
-N 360 20 360 50 {}
-N 360 110 360 140 {}
-N 180 -490 360 -490 {}
 N 320 -460 270 -460 {lab=ndc}
-N 360 -460 410 -460 {lab=vrec}
 N 320 -370 270 -370 {lab=ndc}
-N 360 -370 410 -370 {lab=vrec}
 N 320 -280 270 -280 {lab=ndc}
-N 360 -280 410 -280 {lab=vrec}
 N 320 -190 270 -190 {lab=ndc}
-N 360 -190 410 -190 {lab=vrec}
 N 320 -100 270 -100 {lab=ndc}
-N 360 -100 410 -100 {lab=vrec}
 N 320 -10 270 -10 {lab=ndc}
-N 360 -10 410 -10 {lab=vrec}
 N 320 80 270 80 {lab=ndc}
-N 360 80 410 80 {lab=vrec}
 N 320 170 270 170 {lab=ndc}
-N 360 170 410 170 {lab=vrec}
-N 410 -460 410 -370 {lab=vrec}
-N 410 -370 410 -280 {lab=vrec}
-N 410 -280 410 -190 {lab=vrec}
-N 410 -190 410 -100 {lab=vrec}
-N 410 -100 410 -10 {lab=vrec}
-N 410 -10 410 80 {lab=vrec}
-N 410 80 410 170 {lab=vrec}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 170 2 0 {name=M39 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 80 2 0 {name=M40 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -10 2 0 {name=M41 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -100 2 0 {name=M42 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -190 2 0 {name=M43 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -280 2 0 {name=M44 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -370 2 0 {name=M45 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -460 2 0 {name=M46 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=20 nf=1 mult=1}
-N 460 140 460 110 {}
-N 460 50 460 20 {}
-N 460 -40 460 -70 {}
-N 460 -130 460 -160 {}
-N 460 -220 460 -250 {}
-N 460 -310 460 -340 {}
-N 460 -400 460 -430 {}
-N 360 200 460 200 {}
-N 500 170 530 170 {lab=ndc}
-N 460 170 410 170 {lab=vrec}
-N 500 80 530 80 {lab=ndc}
-N 460 80 410 80 {lab=vrec}
-N 500 -10 530 -10 {lab=ndc}
-N 460 -10 410 -10 {lab=vrec}
-N 500 -100 530 -100 {lab=ndc}
-N 460 -100 410 -100 {lab=vrec}
-N 500 -190 530 -190 {lab=ndc}
-N 460 -190 410 -190 {lab=vrec}
-N 500 -280 530 -280 {lab=ndc}
-N 460 -280 410 -280 {lab=vrec}
-N 500 -370 530 -370 {lab=ndc}
-N 460 -370 410 -370 {lab=vrec}
-N 500 -460 530 -460 {lab=ndc}
-N 460 -460 410 -460 {lab=vrec}
-N 530 -460 530 -370 {lab=ndc}
-N 410 -460 410 -370 {lab=vrec}
-N 530 -370 530 -280 {lab=ndc}
-N 410 -370 410 -280 {lab=vrec}
-N 530 -280 530 -190 {lab=ndc}
-N 410 -280 410 -190 {lab=vrec}
-N 530 -190 530 -100 {lab=ndc}
-N 410 -190 410 -100 {lab=vrec}
-N 530 -100 530 -10 {lab=ndc}
-N 410 -100 410 -10 {lab=vrec}
-N 530 -10 530 80 {lab=ndc}
-N 410 -10 410 80 {lab=vrec}
-N 530 80 530 170 {lab=ndc}
-N 410 80 410 170 {lab=vrec}
 N 130 -460 130 -560 {lab=vrec}
-N 410 -460 410 -560 {lab=vrec}
 N 10 170 10 260 {lab=ndc}
 N 270 170 270 260 {lab=ndc}
-N 530 170 530 260 {lab=ndc}
+N 270 260 640 260 {lab=ndc}
 N 10 260 270 260 {lab=ndc}
-N 270 260 530 260 {lab=ndc}
-N 530 260 640 260 {lab=ndc}
 N 640 260 640 80 {lab=ndc}
-T {32 x 20 um in series (the kit's lvt pmos stops at L = 20).
+T {16 x 20 um in series (the kit's lvt pmos stops at L = 20).
 It pulls start high whenever the core is off, at any vrec,
-and carries about 12 nA at tt once the core runs} -100 320 0 0 0.25 0.25 {}
+and carries about 24 nA at tt once the core runs} -100 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M12 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=5 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -300 0 0 {name=M11 model=nfet_01v8_lvt spiceprefix=X W=1 L=1 nf=1 mult=1}
-N 460 -490 720 -490 {lab=start}
+N 180 -490 720 -490 {lab=start}
 N 720 -490 720 -400 {lab=start}
 N 720 -400 720 -330 {lab=start}
 N 720 -400 800 -400 {lab=start}

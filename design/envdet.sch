@@ -86,16 +86,16 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 40 0 0 {name=M2 model=nfet_01v8_lvt spice
 C {lab_pin.sym} 170 40 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 430 40 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=4 L=4 MF=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -120 0 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=1398 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 850 40 0 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=699 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -120 0 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=2015 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 850 40 0 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=1007 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 40 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 20 0 0 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=4 L=4 MF=1}
 C {lab_pin.sym} 990 40 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 830 40 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 30 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=4 L=0.15 nf=1 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 130 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=925 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 290 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=6679 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 130 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=1333 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 290 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=9636 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 290 0 0 {name=C5 model=cap_mim_m3_1 spiceprefix=X W=19 L=19 MF=1}
 C {lab_pin.sym} 1210 30 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 130 0 0 {name=l26 sig_type=std_logic lab=vss}

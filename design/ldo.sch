@@ -99,7 +99,7 @@ T {5.6 uA with 120 mV dropout
 at ss_cold, gate at 0.53 V} 920 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -310 0 0 {name=CX model=cap_mim_m3_1 spiceprefix=X W=22 L=22 MF=1}
 N 760 -370 760 -340 {lab=gate}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 -200 2 0 {name=RX model=res_high_po_0p35 spiceprefix=X L=891 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 -200 2 0 {name=RX model=res_high_po_0p35 spiceprefix=X L=1284 mult=1}
 N 760 -280 760 -230 {lab=gate_rc}
 C {lab_wire.sym} 760 -250 0 0 {name=l19 lab=gate_rc}
 C {lab_pin.sym} 760 -170 2 0 {name=l20 lab=vrec}
@@ -128,13 +128,13 @@ rises fast at power-up, off in regulation} 730 40 0 0 0.25 0.25 {}
 T {DIVIDER} 940 -660 0 0 0.5 0.5 {}
 N 900 -410 900 -380 {lab=vreg}
 N 900 -380 1060 -380 {lab=vreg}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 -320 2 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=5343 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -320 2 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=7709 mult=1}
 N 900 -380 900 -350 {}
 C {lab_pin.sym} 920 -320 2 0 {name=l25 lab=vss}
 N 900 -290 900 -65 {lab=fb}
 N 900 -65 980 -65 {lab=fb}
 C {lab_pin.sym} 980 -65 2 0 {name=l32 lab=fb}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 40 2 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=5343 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 40 2 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=7709 mult=1}
 N 900 -65 900 10 {}
 C {lab_pin.sym} 920 40 2 0 {name=l33 lab=vss}
 N 900 70 900 720 {lab=vss}

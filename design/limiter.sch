@@ -66,8 +66,8 @@ N 880 130 880 160 {lab=tail}
 N 720 160 800 160 {lab=tail}
 N 800 160 880 160 {lab=tail}
 N 800 160 800 470 {lab=tail}
-C {sky130_fd_pr/res_high_po_0p35.sym} 480 90 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=5343 mult=1}
-T {5.9 Mohm from vrec sets about
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 90 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=7709 mult=1}
+T {7.7 Mohm of high_po from vrec sets about
 0.2 uA, so the amplifier
 runs before the bias cell does} 260 200 0 0 0.25 0.25 {}
 C {lab_pin.sym} 480 60 0 0 {name=l25 lab=vrec}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 560 530 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 560 500 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 800 530 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 800 500 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -220 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=1002 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -220 0 0 {name=R4 model=res_xhigh_po_0p35 spiceprefix=X L=195 mult=1}
 T {2.2 Mohm load in two halves, so
 only half its poly capacitance sits
 on o1: half the tail across it turns
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1100 -250 0 0 {name=l34 lab=vrec}
 C {lab_pin.sym} 1080 -220 0 0 {name=l35 lab=vss}
 N 1100 -190 1100 -170 {lab=#net15}
 N 1100 -110 1100 20 {lab=o1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -140 0 0 {name=R5 model=res_high_po_0p35 spiceprefix=X L=1002 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -140 0 0 {name=R5 model=res_xhigh_po_0p35 spiceprefix=X L=195 mult=1}
 C {lab_pin.sym} 1080 -140 0 0 {name=l36 lab=vss}
 N 1100 20 1200 20 {lab=o1}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 20 0 0 {name=M7 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
