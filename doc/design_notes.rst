@@ -13,10 +13,11 @@ Limiter
 The limiter compares vrec with vref. A divider of res_xhigh_po (1944 um over
 1300 um, 18.5 Mohm, 0.39 of vrec at the tap) feeds one gate of an nfet_01v8
 pair of 4 um by 4 um, and vref feeds the other. The pair's tail (about
-0.75 uA) is a 4:1 mirror of a branch fed from vrec through 5.9 Mohm, so the
+0.75 uA) is a 4:1 mirror of a branch fed from vrec through 5.9 Mohm of
+res_high_po, so the
 amplifier runs from about 0.6 V of vrec on, whether or not the bias cell has
 started. The pair drives a PMOS mirror and a 2.2 Mohm load to vrec (two
-195 um halves) at the tap side's drain (o1). o1 drives a small pfet (0.42 um by
+1002 um halves of res_high_po) at the tap side's drain (o1). o1 drives a small pfet (0.42 um by
 0.5 um), whose current goes into an nfet diode that is 1:100 of the
 100 um by 0.3 um shunt. MIMs of 0.2 and 0.32 pF across the divider keep its
 ratio at high frequency, so the tap follows a fast rise of vrec.
@@ -108,23 +109,57 @@ nfet_01v8_lvt switches of 3 um by 0.15 um, pfet_01v8_lvt switches of 3 um by
 second and third stages sit on their stage's input, so the drawn core needs
 deep n-well there.
 
-The antenna was matched once at tt and -8 dBm to the whole loaded port
-(rectifier, envdet, modulator with tx low, wire loads) with vrec held at
-1.7 V. Ra plus the inductor's loss was set to the real part of the port
+The core is drawn by one Magic script, layout/rectifier.tcl (`make layout`),
+from the kit's devices and MIMs and its own wires. Each stage is two mirrored
+halves, so rfp and rfn see the same load, with the MIMs over the PMOS
+switches, and the NMOS of stages 2 and 3 sit in a p-well on deep n-well whose
+ring holds the stage's PMOS. Only stage 1's guard rings tap the substrate.
+The cell is 32.0 um by 47.3 um (1519 um2, signoff's rectifier.area_um2) with
+232 fF of extracted wiring; rfp and rfn each carry 57.7 fF, identical in the
+extraction. signoff/rectifier.toml holds the core alone: zero errors in both
+DRC decks, an LVS match, and rect on the extracted netlist. The first drawing
+missed the metal 1 minimum area at the kit's gate contacts (every gate pad now
+grows to 0.32 um square) and the wide-metal spacing of the two bottom plates
+(the caps moved apart); LVS matched on the first extraction.
+
+.. list-table:: rect vout into 10 uA at -8 dBm with the old antenna (880 ohm, 341 nH), `signoff run signoff/rectifier.toml -j 1` (extracted) and `signoff sim signoff/rectifier.toml rect --corner C --schematic`
+   :header-rows: 1
+
+   * - Corner
+     - Extracted
+     - Schematic
+   * - tt
+     - 3.198 V
+     - 3.554 V
+   * - ss_cold
+     - 3.432 V
+     - 3.797 V
+   * - ff_hot
+     - 2.895 V
+     - 3.246 V
+
+Extraction raised the port's capacitance at tt from 0.081 to 0.100 pF at
+rect's held level, where the port then reflected 0.64 instead of 0.44 of the
+wave, which cost about 0.35 V.
+
+The antenna was matched at tt and -8 dBm to the whole loaded port (the
+extracted core, envdet, the modulator with tx low, wire loads) with vrec held
+at 1.7 V. Ra plus the inductor's loss was set to the real part of the port
 impedance read at the carrier, and w La to minus its imaginary part, and the
-pair was iterated until it moved by under 1% (ra 880 ohm, la 341 nH). Held at
-1.8 V the port reads 934 - j1949 ohm, Rp 5.0 kohm and Cp 0.073 pF, with
-|G| under 0.01, 147 uW delivered and 54% conversion efficiency (scratch run,
-with the first modulator, whose cap_var_lvt varactor was later replaced).
-With the present modulator, `signoff sim signoff/revtag.toml gamma` read |G| of
-0.057 to 0.086 with tx low at the three corners.
+pair was iterated until it moved by under 1%. The first reading, with the
+antenna matched earlier to the schematic port (880 ohm, 341 nH), was
+539 - j1652 ohm with |G| 0.336. Two steps gave ra 502 ohm and la 283.2 nH,
+where the port reads 556 - j1628 ohm (Rp 5.32 kohm, Cp 0.096 pF), |G| 0.0001,
+143 uW delivered and 54.4% conversion efficiency (a scratch deck run through
+`signoff sim` at tt). The antenna is now fixed. Records made before this
+name the antenna they used.
 
 - The port is far less capacitive than the 0.4 to 0.6 pF first budgeted,
-  because the rectifier and modulator together add only about 0.04 pF. Its Q
-  is about 2, so the capacitor corners barely detune it, but the antenna must
-  present 880 ohm.
+  because the rectifier and modulator together add only about 0.06 pF. Its Q
+  is about 3, so the capacitor corners barely detune it, but the antenna must
+  present about 500 ohm.
 - rect holds vrec at fixed levels and interpolates the level at 10 uA. At
-  -8 dBm that level is about 3.5 V, well above the 1.95 V that the limiter
+  -8 dBm that level is about 3.2 V, well above the 1.95 V that the limiter
   allows in the circuit, so the port impedance that rect prints belongs to
   that held level, not to the clamped operating point. The frontend bench
   prints the port at the operating point.
@@ -133,9 +168,9 @@ Demodulator
 -----------
 
 envdet is a small rectifier cell into an RC. venv is a third of the
-rectified envelope (R1 of 272 um over R2 of 136 um), so it stays at or below
-about 0.37 V up to 0 dBm. vdref is a tap of venv through R3 (180 um) and R4
-(1300 um) onto 0.75 pF. An nfet_01v8_lvt switch (4 um by 0.15 um), gated by
+rectified envelope (R1 of 2 Mohm over R2 of 1 Mohm), so it stays at or below
+about 0.37 V up to 0 dBm. vdref is a tap of venv through R3 (1.03 Mohm) and R4
+(7.4 Mohm) onto 0.75 pF. All four are res_high_po (see Resistors). An nfet_01v8_lvt switch (4 um by 0.15 um), gated by
 the rectified envelope itself, sits in series with R3: with carrier it is on
 and vdref follows venv within about 1.2 us (1.9 us at ss_cold), and when the
 carrier falls it opens, so vdref then decays only through R4 (about 7 us).
@@ -145,7 +180,7 @@ is high with full carrier and goes low while venv is under vdref.
 
 The comparator has a pfet_01v8_lvt input pair of 16 um by 2 um and a
 cross-coupled NMOS latch load made of equal unit fingers (3 in each diode,
-5 in each cross device), each load degenerated by a res_xhigh_po source
+5 in each cross device), each load degenerated by a res_high_po source
 resistor (gm R about 3). Its tail is three times the bias cell's 80 nA.
 
 .. list-table:: demod (envdet, comp, bias cell and the RF port's other cells through the antenna; CW, delimiter, three data-0 symbols, CW tail), `signoff sim records/records.toml demod --corner C`
@@ -182,7 +217,9 @@ resistor (gm R about 3). Its tail is three times the bias cell's 80 nA.
      - 0.370 V
      - 42.9 mV
 
-The last two rows were run before R3 grew from 170 to 180 um and were not
+Every row of this table predates the move of envdet's and the comparator's
+resistors to res_high_po and the antenna's second match, and none was run
+again (about 10 CPU-minutes a run). The last two rows were run before R3 grew from 170 to 180 um of res_xhigh_po and were not
 run again; the offset should be about 5% larger with 180 um. At 0 dBm vdref
 sits 42.9 mV below venv, outside the 30 to 40 mV aimed for, because the
 offset is a fixed fraction of venv. The smallest delimiter margin (26.1 mV,
@@ -302,7 +339,7 @@ The LDO is an NMOS-input OTA (lvt pair) with a PMOS mirror on vrec, folded
 through lvt cascodes, driving a pfet_01v8 pass device of 80 um by 0.5 um. Cc
 (10 pF) runs from vreg to the cascode's source, not to the pass gate, and the
 pass gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 12
-Mohm of res_xhigh_po, two equal 1040 um strings, for vreg = 2 vref.
+Mohm of res_high_po, two equal 5343 um strings, for vreg = 2 vref.
 
 The input pair and its PMOS mirror are 4 um by 8 um each. With the first
 cut's 2 um by 4 um pair and 1 um by 2 um mirror the offset at vreg was
@@ -375,6 +412,38 @@ or vreg near vrec. Each operating point is checked (divider ratio, fb near
 vref, vreg below vrec, bias running) before a figure is printed. At 5 uA the
 loop's phase stays above -180 degrees up to 100 MHz, so ldo_loop prints a
 line saying so instead of a gain margin.
+
+Resistors
+---------
+
+Every resistor is the kit's poly. res_high_po_0p35 (about 1.11 kohm per um)
+is the default, and res_xhigh_po_0p35 (about 5.7 kohm per um) stays only
+where high_po would be too long or would load a node that must stay fast:
+the limiter's divider (its 1.1 pF of high_po on the tap would undo the
+0.2 and 0.32 pF MIMs that compensate it) and the modulator's three 20 Mohm strings.
+The swap kept each nominal resistance (the models' sheet and end values)
+within 1% and is the reason for no other change in any cell.
+
+ngspice spends about 40 times as long on the kit's xhigh_po model as on its
+high_po model. Twenty instances of each, driven by a 10 MHz sine through
+1 pF for 50 us at 1 ns steps, took 21.7 s and 0.58 s of CPU (0.32 s with
+ideal resistors); a scratch run alone on the machine. Before the swap, the
+first 1.5 us of the frontend deck at tt took 48.7 s of CPU, 27.8 s with the
+19 xhigh_po instances made ideal and 50.7 s with the 6 high_po ones made
+ideal (scratch runs, three at a time).
+
+The limiter's divider was tried on high_po too (9986 um over 6679 um). The
+knee held (1.897 to 1.922 V over 60 samples) and the loop's margin rose to
+58 to 70 degrees, but clamp overshot to 2.058 V at ff_hot from an empty
+store and never settled in its biased window at tt and ss_cold, because the
+poly's own 1.1 pF to ground on the tap outweighed the compensating MIMs. With
+the divider back on xhigh_po and the tail resistor and load on high_po, clamp
+read 1.925 V at tt and 1.922 V at ff_hot, against 1.909 and 1.910 V with the
+whole limiter on xhigh_po (`signoff sim signoff/revtag.toml clamp --corner
+tt,ff_hot` on scratch copies of the two variants, with the schematic rectifier and
+the antenna of that time). The high_po load puts
+69 fF on o1 where xhigh_po put 13 fF, which slows the limiter's turn-on a
+little.
 
 Whole circuit
 -------------
@@ -743,6 +812,32 @@ CI over its CPU budget
    and 1 us of the frontend took 34.8 s against 49.2 s in a side-by-side
    scratch run. The knee and the LDO's output did not move; the limiter's
    margin fell by 3 degrees (see Limiter). CI is still over 150 CPU-minutes.
+   The next round moved most resistors to res_high_po (see Resistors) and cut
+   the frame (see Frame length and CPU time).
+
+Device bypass
+   ngspice's bypass option (`.option bypass=1`) cut the frontend's CPU time
+   by 12%, but ldo_loop then read a loop gain of 0 dB at DC and 2.6 degrees
+   of margin at ss_cold, where its operating point comes from the transient
+   fallback and the small-signal values were left from an earlier iterate. The
+   frontend at tt and 5 uA moved too: vreg by 3 mV, the delimiter margin from
+   49.9 to 58.3 mV and the drift across the last symbol from 2.0 to -7.8 mV.
+   The option is not used.
+
+Regulator benches that knew the divider
+   ldo_dc and ldo_loop refused an operating point unless the tap was half of
+   vreg, to reject the false points of the xhigh_po divider. A planted divider
+   slip then printed no figure instead of a vreg out of window. They now check
+   that the tap lies between 0 and vreg, which rejects the same false points.
+
+Limiter divider on high_po
+   With the limiter's divider on res_high_po, clamp overshot to 2.05 to
+   2.12 V from an empty store with the extracted rectifier and the second
+   antenna, and vrec crept by 5 to 6 mV at the end of its biased window. The
+   1.1 pF of poly to ground on the tap outweighed the 0.2 and 0.32 pF MIMs, so
+   the tap lagged a fast rise. The divider is back on res_xhigh_po. That run
+   was a whole `signoff run` whose netlists had not been rebuilt after the
+   schematic was reverted, so its other figures were not used.
 
 Time step of the carrier benches
 --------------------------------
