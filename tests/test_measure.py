@@ -194,7 +194,10 @@ def test_backscatter_states_both_orders():
 def test_frame_is_consistent():
     pulses = frame.pulses()
     assert len(pulses) == frame.SYMBOLS + 1
-    assert pulses[0] == pytest.approx((5e-6, 17.5e-6))
+    assert pulses[0] == pytest.approx((frame.LEAD_IN, frame.LEAD_IN + 12.5e-6))
+    start, cycles = frame.reference_window()
+    assert 0 < frame.settled_time() < frame.LEAD_IN
+    assert 0 < start and start + cycles / F < frame.LEAD_IN - frame.EDGE / 2
     assert all(stop - start == pytest.approx(3.1e-6) for start, stop in pulses[1:])
     assert all(later[0] > earlier[1] for earlier, later in zip(pulses, pulses[1:]))
     first, last = frame.drift_window()
