@@ -66,8 +66,8 @@ N 880 130 880 160 {lab=tail}
 N 720 160 800 160 {lab=tail}
 N 800 160 880 160 {lab=tail}
 N 800 160 800 470 {lab=tail}
-C {sky130_fd_pr/res_high_po_0p35.sym} 480 90 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=7709 mult=1}
-T {7.7 Mohm of high_po from vrec sets about
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 90 0 0 {name=R3 model=res_xhigh_po_0p35 spiceprefix=X L=1040 mult=1}
+T {7.7 Mohm from vrec sets about
 0.2 uA, so the amplifier
 runs before the bias cell does} 260 200 0 0 0.25 0.25 {}
 C {lab_pin.sym} 480 60 0 0 {name=l25 lab=vrec}

@@ -13,11 +13,10 @@ Limiter
 The limiter compares vrec with vref. A divider of res_xhigh_po (1944 um over
 1300 um, 18.5 Mohm, 0.39 of vrec at the tap) feeds one gate of an nfet_01v8
 pair of 4 um by 4 um, and vref feeds the other. The pair's tail (about
-0.75 uA) is a 4:1 mirror of a branch fed from vrec through 5.9 Mohm of
-res_high_po, so the
+0.75 uA) is a 4:1 mirror of a branch fed from vrec through 7.7 Mohm, so the
 amplifier runs from about 0.6 V of vrec on, whether or not the bias cell has
 started. The pair drives a PMOS mirror and a 2.2 Mohm load to vrec (two
-1002 um halves of res_high_po) at the tap side's drain (o1). o1 drives a small pfet (0.42 um by
+195 um halves) at the tap side's drain (o1). o1 drives a small pfet (0.42 um by
 0.5 um), whose current goes into an nfet diode that is 1:100 of the
 100 um by 0.3 um shunt. MIMs of 0.2 and 0.32 pF across the divider keep its
 ratio at high frequency, so the tap follows a fast rise of vrec.
@@ -169,8 +168,8 @@ Demodulator
 
 envdet is a small rectifier cell into an RC. venv is a third of the
 rectified envelope (R1 of 2 Mohm over R2 of 1 Mohm), so it stays at or below
-about 0.37 V up to 0 dBm. vdref is a tap of venv through R3 (1.03 Mohm) and R4
-(7.4 Mohm) onto 0.75 pF. All four are res_high_po (see Resistors). An nfet_01v8_lvt switch (4 um by 0.15 um), gated by
+about 0.37 V up to 0 dBm. vdref is a tap of venv through R3 (1.33 Mohm) and R4
+(9.6 Mohm) onto 0.75 pF. All four are res_high_po (see Resistors). An nfet_01v8_lvt switch (4 um by 0.15 um), gated by
 the rectified envelope itself, sits in series with R3: with carrier it is on
 and vdref follows venv within about 1.2 us (1.9 us at ss_cold), and when the
 carrier falls it opens, so vdref then decays only through R4 (about 7 us).
@@ -311,12 +310,13 @@ Bias
 ----
 
 The bias cell is the first cut's subthreshold beta multiplier with its
-capacitive kick, plus a static start path. 32 pfet_01v8_lvt devices of
+capacitive kick, plus a static start path. 16 pfet_01v8_lvt devices of
 0.42 um by 20 um in series (20 um is the longest lvt PMOS the kit models)
 feed a node that turns on an lvt NMOS pulling the core's PMOS gates down. The
 chain's gates sit on a 1/20 copy of the core's NMOS diode, and a five-unit
 NMOS on the core's diode holds the node low once the core runs, so the path
-leaves about 15 nA at tt (5 nA at ss_cold, 29 nA at ff_hot). The PTAT output
+leaves about 15 nA at tt (5 nA at ss_cold, 29 nA at ff_hot) with 32 devices,
+and twice that with the 16 of the present cell (see Resistors). The PTAT output
 that fed the first limiter is gone.
 
 - The core's resistor is one 3440 um instance of res_high_po (3.9 Mohm).
@@ -339,7 +339,7 @@ The LDO is an NMOS-input OTA (lvt pair) with a PMOS mirror on vrec, folded
 through lvt cascodes, driving a pfet_01v8 pass device of 80 um by 0.5 um. Cc
 (10 pF) runs from vreg to the cascode's source, not to the pass gate, and the
 pass gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 12
-Mohm of res_high_po, two equal 5343 um strings, for vreg = 2 vref.
+Mohm of res_high_po, two equal 7709 um strings, for vreg = 2 vref.
 
 The input pair and its PMOS mirror are 4 um by 8 um each. With the first
 cut's 2 um by 4 um pair and 1 um by 2 um mirror the offset at vreg was
@@ -416,13 +416,17 @@ line saying so instead of a gain margin.
 Resistors
 ---------
 
-Every resistor is the kit's poly. res_high_po_0p35 (about 1.11 kohm per um)
-is the default, and res_xhigh_po_0p35 (about 5.7 kohm per um) stays only
-where high_po would be too long or would load a node that must stay fast:
-the limiter's divider (its 1.1 pF of high_po on the tap would undo the
-0.2 and 0.32 pF MIMs that compensate it) and the modulator's three 20 Mohm strings.
-The swap kept each nominal resistance (the models' sheet and end values)
-within 1% and is the reason for no other change in any cell.
+Every resistor is the kit's poly. res_high_po_0p35 is the default, and
+res_xhigh_po_0p35 stays only where high_po would be too long or would load a
+node that must stay fast: the limiter's divider (1.1 pF of high_po on its tap
+would undo the 0.2 and 0.32 pF MIMs that compensate it), its 195 um load
+halves on o1 and its tail resistor, and the modulator's three 20 Mohm
+strings. The limiter is as it was before the swap. Each high_po
+instance is sized to the resistance that its xhigh_po forerunner had at tt
+in ngspice (995 ohm per um of high_po against 7376 ohm per um of xhigh_po, a
+DC scratch run of both models at tt), so no cell's operating point moved at
+tt. The two models move differently with the res corner and with
+temperature; the corner runs hold the result.
 
 ngspice spends about 40 times as long on the kit's xhigh_po model as on its
 high_po model. Twenty instances of each, driven by a 10 MHz sine through
@@ -430,20 +434,26 @@ high_po model. Twenty instances of each, driven by a 10 MHz sine through
 ideal resistors); a scratch run alone on the machine. Before the swap, the
 first 1.5 us of the frontend deck at tt took 48.7 s of CPU, 27.8 s with the
 19 xhigh_po instances made ideal and 50.7 s with the 6 high_po ones made
-ideal (scratch runs, three at a time).
+ideal, and 41.4 s without the 16 devices since cut from the bias cell's start
+chain (scratch runs, three to eight at a time).
 
-The limiter's divider was tried on high_po too (9986 um over 6679 um). The
-knee held (1.897 to 1.922 V over 60 samples) and the loop's margin rose to
-58 to 70 degrees, but clamp overshot to 2.058 V at ff_hot from an empty
-store and never settled in its biased window at tt and ss_cold, because the
-poly's own 1.1 pF to ground on the tap outweighed the compensating MIMs. With
-the divider back on xhigh_po and the tail resistor and load on high_po, clamp
-read 1.925 V at tt and 1.922 V at ff_hot, against 1.909 and 1.910 V with the
-whole limiter on xhigh_po (`signoff sim signoff/revtag.toml clamp --corner
-tt,ff_hot` on scratch copies of the two variants, with the schematic rectifier and
-the antenna of that time). The high_po load puts
-69 fF on o1 where xhigh_po put 13 fF, which slows the limiter's turn-on a
-little.
+The limiter's divider was tried on high_po too. The knee held (1.897 to
+1.922 V over 60 samples) and the loop's margin rose to 58 to 70 degrees, but
+clamp overshot (see the design failures). With the divider on xhigh_po and
+the tail resistor and load on high_po, clamp read 1.925 V at tt and 1.922 V
+at ff_hot, against 1.909 and 1.910 V with the whole limiter on xhigh_po
+(`signoff sim signoff/revtag.toml clamp --corner tt,ff_hot` on scratch copies
+of the two variants, with the schematic rectifier and the antenna of that
+time), because the high_po load put 69 fF on o1 where xhigh_po puts 13 fF.
+The load went back on xhigh_po. The tail resistor on high_po then left
+limiter_pm at 43.1 degrees at ss_cold and 300 uA in a clean-clone CI run
+(48.9 degrees with xhigh_po), because the two models move differently with
+the res corner and temperature, so it went back too.
+
+The bias cell's start chain is 16 devices of 0.42 um by 20 um instead of 32,
+which doubles its current once the core runs (iq 1.936 uA at tt in a
+`signoff sim` run before CI) and cut 16 of the whole circuit's 118 MOS
+devices.
 
 Whole circuit
 -------------
@@ -512,7 +522,8 @@ Crossings
 
 `make crossings` ran each block's shortest bench once at eight crossings
 (records/records.toml), and doc/crossings.rst holds signoff's tables of that
-run. Every row held except two, which stand in signoff/pending:
+run. That run predates the drawn rectifier, the antenna's second match,
+the move to res_high_po and the shorter start chain, and was not made again. Every row held except two, which stand in signoff/pending:
 
 - stress read 1.9521 V at ss, 1.95 V, 0 C. The bench holds vrec at the
   corner's 1.95 V through 10 ohm against the limiter, and the modulator's
@@ -824,6 +835,14 @@ Device bypass
    49.9 to 58.3 mV and the drift across the last symbol from 2.0 to -7.8 mV.
    The option is not used.
 
+Resistor swap at nominal values
+   The first move to res_high_po sized each instance from the models'
+   nominal sheet and end values. In ngspice at tt the xhigh_po strings read
+   29% above that nominal figure, so every swapped resistor fell by about a
+   third: the LDO's divider and the limiter's tail drew more, and iq read
+   1.9974 uA at tt against its 2 uA limit in a whole `signoff run`. The
+   lengths were set again from a DC run of both models at tt.
+
 Regulator benches that knew the divider
    ldo_dc and ldo_loop refused an operating point unless the tap was half of
    vreg, to reject the false points of the xhigh_po divider. A planted divider
@@ -866,19 +885,24 @@ more Newton iterations each. reltol of 1e-3, 2e-3 and 4e-3 took 164, 160 and
 machine, so the seconds compare only with each other). The benches keep
 50 ps, reltol 1e-3 and SPARSE.
 
-So the frame is cut instead. It holds 5 us of CW lead-in, the 12.5 us
-delimiter, three data-0 symbols and four FM0 half-symbols (40.5 us, against
-87.35 us in the first cut). The first data-0 symbol after the delimiter is
-not in steady state: the shunt is still off when its pulse starts, and the
-store droops less (about 50 mV against 70 mV). The drift is therefore read
-across the last symbol, between the troughs at the ends of the second and
-third symbols. In a 49.85 us frame with four symbols at tt and 5 uA
-(`signoff sim signoff/revtag.toml frontend --corner tt --at iload=5u`, with
-the first cut's modulator and envdet), the troughs of the second, third and
-fourth symbols lay within 1.4 mV of each other (1.8053, 1.8040 and 1.8039 V,
-against 1.8245 V for the first), errors were 0 and vreg stayed
-within 1.3918 to 1.4159 V. The 40.5 us frame in the same state of the cells
-gave errors 0, vreg 1.3917 to 1.4162 V, vrec at most 1.872 V, a droop of
-60.4 mV and a drift of 0.54 mV (the post script's delimiter margin was not
-read in that run: its deck predates the envelope columns). That run took
-29.3 minutes of CPU with seven other simulations on the machine.
+So the frame is cut instead. It holds 2 us of CW lead-in, the 12.5 us
+delimiter, two data-0 symbols and four FM0 half-symbols (31.2 us, against
+87.35 us in the first cut and 40.5 us in the round before). The cut rests on
+the waveforms of the second clean-clone CI run of this round, with its 40.5 us
+frame (commit 82cd846, every frontend run's slow.txt):
+
+- vrec sat within 1.868 to 1.871 V from 1.0 us of lead-in on in the four runs
+  read (tt and ss_cold at 5 uA, ff_hot and ss_cold at 0.5 uA), so the store
+  now starts at 1.87 V and the lead-in is 2 us. The rail's extremes are read
+  from 1.0 us and the CW reference window lies between 0.4 and 1.6 us.
+- The troughs of the second and third data-0 symbols lay within 0.26 to
+  1.19 mV of each other and their peaks within 1.6 mV in five runs (all but
+  ss_cold at 0.5 uA, which was not read), so the third symbol added nothing.
+  The first symbol still recovers from the delimiter, and its trough lay 0.9
+  to 2.5 mV below the second's. With two symbols the drift is read between
+  the ends of the first and the second, and includes that recovery.
+
+The step of 50 ps stays. The first frontend run of the 31.2 us frame (tt,
+5 uA, scratch `signoff sim` with the schematic rectifier and the first
+antenna) gave errors 0, vreg 1.3832 to 1.4236 V and a drift of 2.0 mV, in
+15.6 minutes with eight other simulations on the machine.

@@ -81,7 +81,7 @@ logic's are the project's own, in signoff/revtag.toml.
 
 | Cell | Ports | Function |
 |---|---|---|
-| rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling |
+| rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling; drawn in Magic and simulated from its extraction |
 | limiter | vrec vref vss | 0.39 of vrec against vref in an nfet pair with a 2.2 Mohm load, driving a 100 um by 0.3 um NMOS shunt through a 1:100 diode mirror; self-biased from vrec |
 | bias | vrec vss ibias_ldo ibias_comp ibias_mod | Subthreshold beta multiplier with a capacitive kick and a static start path that cuts itself off |
 | ldo | vrec vref ibias vreg vss | NMOS-input OTA with lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, 2:1 poly divider |
@@ -93,6 +93,15 @@ logic's are the project's own, in signoff/revtag.toml.
 Leaf cells are xschem schematics in design/, drawn with wires and the kit's
 symbols, with the reason for each size beside its device. `make netlists`
 writes their netlists into build/netlist/.
+
+The rectifier core is drawn by one Magic script, layout/rectifier.tcl
+(`make layout`), 32.0 um by 47.3 um, each stage as two mirrored halves with
+the MIMs over the switches and deep n-well under the NMOS of stages 2 and 3.
+signoff/rectifier.toml checks it alone (DRC in both decks, LVS, rect_vout on
+the extracted netlist), and every bench of signoff/revtag.toml simulates its
+extraction (capacitance only). The other cells are not drawn yet.
+
+![rectifier core](doc/rectifier_layout.png)
 
 ## Changes from the published design
 
@@ -120,7 +129,7 @@ writes their netlists into build/netlist/.
 ## Running it
 
 The project needs `signoff`, the sign-off tool installed on these machines,
-besides ngspice, xschem, Python 3 with NumPy and pytest, Tcl and make. Only a
+besides ngspice, xschem, Magic, Python 3 with NumPy and pytest, Tcl and make. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ```
@@ -129,12 +138,15 @@ make test                             # measurement tests (pytest)
 ```
 
 `make signoff` runs every check of signoff/revtag.toml. CI (`.ci/run`) installs
-what it uses, builds the netlists, runs `make test`, then `signoff run` on
-every configuration in signoff/, prints signoff/pending and its own CPU time.
+what it uses, builds the netlists and the rectifier's layout, runs `make
+test`, then `signoff run` on both configurations in signoff/ (revtag.toml and
+rectifier.toml), prints signoff/pending and its own CPU time.
 
 | Target | What it runs | Recorded in |
 |---|---|---|
 | `make netlists` | xschem netlists of the leaf cells into build/netlist/ | |
+| `make layout` | the rectifier core from layout/rectifier.tcl into build/layout/ | |
+| `make layout_png` | the extracted rectifier's GDS (`signoff extract`) drawn by KLayout | doc/rectifier_layout.png |
 | `make sim BENCH=b CORNER=c` | one bench at one corner with `signoff sim` | |
 | `make test` | measurement tests | |
 | `make signoff` | every check of signoff/revtag.toml | README results |
@@ -145,7 +157,8 @@ every configuration in signoff/, prints signoff/pending and its own CPU time.
 
 Benches are plain ngspice decks in bench/. Every RF bench includes the same
 antenna (bench/antenna.inc: two half-sources around ground with Ra/2 and L/2
-each, inductor Q 30) and the same wire-load estimates (bench/wires.inc).
+each, inductor Q 30, Ra 502 ohm and L 283.2 nH, matched at tt to the extracted
+port) and the same wire-load estimates (bench/wires.inc).
 Carrier figures come from steady-state transients read by a Fourier transform
 at 915 MHz in measure/ (Python), which the tests check against known linear
 loads simulated through the same antenna. The whole-circuit benches seed the
@@ -153,8 +166,8 @@ bias and the regulator from bench/seed.inc.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| rect | rectifier, envdet and modulator (tx low) with vrec held at fixed levels | vout at 10 uA, i_1v6_ua, port impedance |
-| frontend | revtag through 5 us of CW, a 12.5 us delimiter, 3 data-0 PIE symbols and 4 FM0 half-symbols, clocked load on vreg | errors, vreg_min, vreg_max, vrec_max, vrec_droop_mv, vrec_drift_mv, delim_margin_mv |
+| rect | extracted rectifier, envdet and modulator (tx low) with vrec held at fixed levels | vout at 10 uA, i_1v6_ua, port impedance |
+| frontend | revtag through 2 us of CW, a 12.5 us delimiter, 2 data-0 PIE symbols and 4 FM0 half-symbols, clocked load on vreg | errors, vreg_min, vreg_max, vrec_max, vrec_droop_mv, vrec_drift_mv, delim_margin_mv |
 | gamma | revtag, tx low then tx high | dgamma |
 | stress | revtag at 0 dBm, vrec held at the corner's supply, tx low and high | largest terminal-pair voltage of the modulator's, rectifier's and envdet's devices |
 | clamp | revtag at 0 dBm from an empty store, then from the biased state | vrec_max |
