@@ -458,7 +458,7 @@ devices.
 Whole circuit
 -------------
 
-.. list-table:: frontend in the second clean-clone CI run of 2026-12-23 (commit 82cd846), figures from each run's log and post script
+.. list-table:: frontend in the clean-clone CI run of commit a5f8103 (2026-12-23), extracted rectifier core, antenna 502 ohm and 283.2 nH, figures from each run's log and post script
    :header-rows: 1
 
    * - Corner, load
@@ -466,56 +466,58 @@ Whole circuit
      - vreg
      - vrec highest
      - droop per pulse
-     - drift, last symbol
+     - drift between the data-0 symbols
      - vdref above venv at the delimiter's end
    * - tt, 0.5 uA
      - 0
-     - 1.3813 to 1.4223 V
-     - 1.876 V
-     - 47.5 mV
-     - 0.25 mV
-     - 50.5 mV
+     - 1.3800 to 1.4233 V
+     - 1.874 V
+     - 46.2 mV
+     - 1.97 mV
+     - 69.5 mV
    * - tt, 5 uA
      - 0
-     - 1.3829 to 1.4225 V
-     - 1.873 V
-     - 76.2 mV
-     - 0.85 mV
-     - 52.7 mV
+     - 1.3826 to 1.4248 V
+     - 1.871 V
+     - 73.0 mV
+     - -0.62 mV
+     - 69.1 mV
    * - ss_cold, 0.5 uA
      - 0
-     - 1.3788 to 1.4209 V
-     - 1.876 V
-     - 42.5 mV
-     - 0.56 mV
-     - 76.8 mV
+     - 1.3782 to 1.4225 V
+     - 1.875 V
+     - 40.9 mV
+     - 0.77 mV
+     - 92.3 mV
    * - ss_cold, 5 uA
      - 0
-     - 1.3822 to 1.4216 V
-     - 1.874 V
-     - 67.0 mV
-     - 1.18 mV
-     - 78.5 mV
+     - 1.3816 to 1.4235 V
+     - 1.872 V
+     - 66.0 mV
+     - 8.10 mV
+     - 92.0 mV
    * - ff_hot, 0.5 uA
      - 0
-     - 1.3929 to 1.4209 V
-     - 1.873 V
-     - 53.0 mV
-     - 0.30 mV
-     - 26.5 mV
+     - 1.3917 to 1.4218 V
+     - 1.872 V
+     - 53.3 mV
+     - 1.79 mV
+     - 43.5 mV
    * - ff_hot, 5 uA
      - 0
-     - 1.3897 to 1.4245 V
-     - 1.871 V
-     - 82.6 mV
-     - 0.58 mV
-     - 28.4 mV
+     - 1.3891 to 1.4260 V
+     - 1.870 V
+     - 82.2 mV
+     - 1.04 mV
+     - 42.8 mV
 
 The smallest distance of a tx-high window's reflection from the CW
-reference was 0.323 to 0.330 in the same runs, against the decision
-threshold of 0.1. In the same CI run iq printed 1.921 uA at tt against the
-2 uA limit: the limiter draws about 0.85 uA of it and the comparator about
-0.33 uA.
+reference was 0.338 to 0.354 in the same runs, against the decision
+threshold of 0.1. In the same CI run iq printed 1.937 uA at tt against the
+2 uA limit, clamp 1.908 V at every corner, startup 84.2 us at worst
+(ss_cold, 1 us ramp) and the restart 96.5 us at worst (ss_cold). The drift
+of 8.1 mV at ss_cold and 5 uA is the first symbol's recovery from the
+delimiter (see Frame length and CPU time).
 
 Crossings
 ---------

@@ -21,31 +21,34 @@ thesis, 2013), sections 3.2 to 3.5.
 
 ## Results
 
-The table is signoff's own (build/signoff/revtag/spec/table.md) from the
-second `.ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN), with every
-analog block as transistors. Every figure comes from the schematic netlists
-with estimated wire loads. Nothing is drawn or extracted yet, and there is no
-model yet, so no figure comes from a layout or from the model. Rows that are
-not met stand in signoff/pending with their reasons. The rows after the
-logic's are the project's own, in signoff/revtag.toml.
+The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
+on a clean clone of commit a5f8103 on 2026-12-23 (SIGNOFF OPEN for
+revtag.toml, SIGNOFF PASS for rectifier.toml), with every analog block as
+transistors. The rectifier core is simulated from its extracted layout
+(capacitance only) in every bench that holds it (rect, and every
+whole-circuit bench); every other cell is simulated from its schematic
+netlist with estimated wire loads, which is why signoff marks the rows 'on
+the schematic'. There is no model yet, so no figure comes from the model.
+Rows that are not met stand in signoff/pending with their reasons. The rows
+after the logic's are the project's own, in signoff/revtag.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core | at least 1.6 | 3.2456 | V | ff_hot | 3.2456 | 3.7967 | met on the schematic |
-| Rectified output into 10 uA at -11 dBm available, extracted rectifier core | at least 1.6 | 2.54 | V | ff_hot pav_dbm=-11 | 2.54 | 2.935 | met on the schematic (stretch) |
-| Regulated output, lowest over loads of 0.5 to 5 uA | at least 1.35 | 1.4023 | V | ss_cold | 1.4023 | 1.408 | met on the schematic |
-| Regulated output, highest over loads of 0.5 to 5 uA | at most 1.45 | 1.4086 | V | ff_hot | 1.4025 | 1.4086 | met on the schematic |
-| Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3919 | V | ss_cold sample 18 | 1.3919 | 1.4168 | met on the schematic |
-| Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4175 | V | ff_hot sample 19 | 1.3921 | 1.4175 | met on the schematic |
-| LDO loop phase margin over the load range | at least 45 | 89.968 | deg | ff_hot iload=0.5u | 89.968 | 97.972 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3788 | V | ss_cold iload=0.5u | 1.3788 | 1.3929 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4245 | V | ff_hot iload=5u | 1.4209 | 1.4245 | met on the schematic |
-| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9094 | V | tt | 1.909 | 1.9094 | met on the schematic |
-| Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9167 | V | ff_hot sample 17 | 1.8855 | 1.9167 | met on the schematic |
-| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 86.679 | us | ss_cold tramp=1u | 2.53 | 86.679 | met on the schematic |
-| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.9207 | uA | tt | 1.9207 | 1.9207 | met on the schematic |
-| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 40.68 | mV | ss_cold sample 7 | 40.68 | 51.722 | met on the schematic |
-| Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.32318 |  | ss_cold | 0.32318 | 0.33004 | met on the schematic |
+| Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core | at least 1.6 | 3.1812 | V | ff_hot | 3.1812 | 3.7291 | met on the schematic |
+| Rectified output into 10 uA at -11 dBm available, extracted rectifier core | at least 1.6 | 2.482 | V | ff_hot pav_dbm=-11 | 2.482 | 2.9002 | met on the schematic (stretch) |
+| Regulated output, lowest over loads of 0.5 to 5 uA | at least 1.35 | 1.4025 | V | ss_cold | 1.4025 | 1.4082 | met on the schematic |
+| Regulated output, highest over loads of 0.5 to 5 uA | at most 1.45 | 1.4089 | V | ff_hot | 1.4027 | 1.4089 | met on the schematic |
+| Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3979 | V | ss_cold sample 15 | 1.3979 | 1.4166 | met on the schematic |
+| Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4176 | V | ff_hot sample 5 | 1.3981 | 1.4176 | met on the schematic |
+| LDO loop phase margin over the load range | at least 45 | 86.659 | deg | ff_hot iload=0.5u | 86.659 | 94.418 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3782 | V | ss_cold iload=0.5u | 1.3782 | 1.3917 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.426 | V | ff_hot iload=5u | 1.4218 | 1.426 | met on the schematic |
+| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9084 | V | tt | 1.9079 | 1.9084 | met on the schematic |
+| Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9137 | V | ff_hot sample 17 | 1.8877 | 1.9137 | met on the schematic |
+| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 84.173 | us | ss_cold tramp=1u | 1.65 | 84.173 | met on the schematic |
+| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.9366 | uA | tt | 1.9366 | 1.9366 | met on the schematic |
+| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 40.406 | mV | ss_cold sample 16 | 40.406 | 51.69 | met on the schematic |
+| Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33906 |  | ss_cold | 0.33906 | 0.35382 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
 | Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 |  | mV |  |  |  | not measured |
@@ -56,26 +59,30 @@ logic's are the project's own, in signoff/revtag.toml.
 | Setup slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic after detailed routing | at most 0 |  | count |  |  |  | not measured |
-| Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner | at least 1.65 | 1.8855 | V | ss_cold sample 8 | 1.8855 | 1.9167 | met on the schematic |
+| Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner | at least 1.65 | 1.8877 | V | ss_cold sample 8 | 1.8877 | 1.9137 | met on the schematic |
 | Limiter loop phase margin at 100 and 300 uA of shunt current | at least 45 | 48.875 | deg | ss_cold ishunt=300u | 48.875 | 67.864 | met on the schematic |
-| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4026 | V | ss_cold | 1.4026 | 1.4084 | met on the schematic |
-| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.4107 | V | ff_hot | 1.4048 | 1.4107 | met on the schematic |
-| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8765 | V | ss_cold iload=0.5u | 1.8706 | 1.8765 | met on the schematic |
-| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 94.115 | us | ss_cold restart=1 tramp=1u | 62.028 | 94.115 | met on the schematic |
-| Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9453 | V | ff_hot | 1.674 | 1.9453 | met on the schematic |
+| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4029 | V | ss_cold | 1.4029 | 1.4087 | met on the schematic |
+| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.411 | V | ff_hot | 1.4051 | 1.411 | met on the schematic |
+| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8749 | V | ss_cold iload=0.5u | 1.87 | 1.8749 | met on the schematic |
+| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 96.541 | us | ss_cold restart=1 tramp=1u | 61.408 | 96.541 | met on the schematic |
+| Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9453 | V | ff_hot | 1.7013 | 1.9453 | met on the schematic |
 
-- The whole front end recovers the delimiter and all three data-0 pulses and
+- The whole front end recovers the delimiter and both data-0 pulses and
   returns all four backscatter half-symbols correctly at tt, ss_cold and
   ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs). At the end of
-  the delimiter vdref sits 26.5 to 78.5 mV above venv, the store droops 43 to
-  83 mV per reader pulse and drifts under 1.2 mV across the last symbol.
-- That CI run took 30.3 minutes of wall time on 8 cores and 228.7
+  the delimiter vdref sits 42.8 to 92.3 mV above venv, the store droops 41 to
+  82 mV per reader pulse, and its drift between the two data-0 symbols is
+  -0.6 to 8.1 mV, which includes the first symbol's recovery from the
+  delimiter.
+- That CI run took 18.3 minutes of wall time on 8 cores and 122.0
   CPU-minutes (user and system, from `/usr/bin/time` around `.ci/run`; CI
-  prints its own with `times`). One frontend run (40.5 us of carrier) took
-  21 to 22.5 minutes of CPU in it (run folders' times), and the six took
-  133. This is over the 150 CPU-minutes that CI must stay under, and on a
-  2-core machine CI would take about 115 of its 120 minutes. The kit's poly
-  resistor model is most of the cost (doc/design_notes.rst).
+  prints its own with `times`). One frontend run (31.2 us of carrier) took
+  9.4 to 10.4 minutes of CPU in it (run folders' times), and the six took
+  59.8. On a 2-core machine CI would take about 61 of its 120 minutes.
+- signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
+  decks, an LVS match, rect_vout on the extracted netlist, and a planted
+  layout fault that LVS refuses. revtag.toml plants a divider slip that
+  ldo_vout_min catches.
 
 ## Blocks
 
