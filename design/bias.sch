@@ -211,7 +211,7 @@ C {lab_wire.sym} 700 80 0 0 {name=l32 lab=ndc}
 C {lab_pin.sym} 780 140 2 0 {name=l33 lab=vss}
 N 780 170 780 760 {lab=vss}
 T {a copy of the nmos diode at 1/20 unit carries the chain's
-gates, so their 2 pF couple no ramp into nd} 820 60 0 0 0.25 0.25 {}
+gates, so their 1 pF couples no ramp into nd} 820 60 0 0 0.25 0.25 {}
 T {KICK} 0 480 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=5 L=5 MF=1}
 C {sky130_fd_pr/nfet_01v8.sym} 260 620 0 0 {name=M9 model=nfet_01v8 spiceprefix=X W=0.42 L=4 nf=1 mult=1}

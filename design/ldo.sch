@@ -138,6 +138,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 40 2 0 {name=R2 model=res_high_po_0p35
 N 900 -65 900 10 {}
 C {lab_pin.sym} 920 40 2 0 {name=l33 lab=vss}
 N 900 70 900 720 {lab=vss}
-T {12 Mohm as two equal high_po
+T {15 Mohm as two equal high_po
 strings for an exact 2:1 ratio,
 one instance each} 940 360 0 0 0.25 0.25 {}

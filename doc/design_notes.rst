@@ -18,7 +18,7 @@ amplifier runs from about 0.6 V of vrec on, whether or not the bias cell has
 started. The pair drives a PMOS mirror and a 2.2 Mohm load to vrec (two
 195 um halves) at the tap side's drain (o1). o1 drives a small pfet (0.42 um by
 0.5 um), whose current goes into an nfet diode that is 1:100 of the
-100 um by 0.3 um shunt. MIMs of 0.2 and 0.32 pF across the divider keep its
+100 um by 0.3 um shunt. MIMs of 0.32 pF across each string of the divider keep its
 ratio at high frequency, so the tap follows a fast rise of vrec.
 
 The knee sits where the pair's unbalance across the 2.2 Mohm load reaches
@@ -338,7 +338,7 @@ LDO
 The LDO is an NMOS-input OTA (lvt pair) with a PMOS mirror on vrec, folded
 through lvt cascodes, driving a pfet_01v8 pass device of 80 um by 0.5 um. Cc
 (10 pF) runs from vreg to the cascode's source, not to the pass gate, and the
-pass gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 12
+pass gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 15
 Mohm of res_high_po, two equal 7709 um strings, for vreg = 2 vref.
 
 The input pair and its PMOS mirror are 4 um by 8 um each. With the first
@@ -419,7 +419,7 @@ Resistors
 Every resistor is the kit's poly. res_high_po_0p35 is the default, and
 res_xhigh_po_0p35 stays only where high_po would be too long or would load a
 node that must stay fast: the limiter's divider (1.1 pF of high_po on its tap
-would undo the 0.2 and 0.32 pF MIMs that compensate it), its 195 um load
+would undo the 0.32 pF MIMs that compensate it), its 195 um load
 halves on o1 and its tail resistor, and the modulator's three 20 Mohm
 strings. The limiter is as it was before the swap. Each high_po
 instance is sized to the resistance that its xhigh_po forerunner had at tt
@@ -855,7 +855,7 @@ Limiter divider on high_po
    With the limiter's divider on res_high_po, clamp overshot to 2.05 to
    2.12 V from an empty store with the extracted rectifier and the second
    antenna, and vrec crept by 5 to 6 mV at the end of its biased window. The
-   1.1 pF of poly to ground on the tap outweighed the 0.2 and 0.32 pF MIMs, so
+   1.1 pF of poly to ground on the tap outweighed the 0.32 pF MIMs, so
    the tap lagged a fast rise. The divider is back on res_xhigh_po. That run
    was a whole `signoff run` whose netlists had not been rebuilt after the
    schematic was reverted, so its other figures were not used.
