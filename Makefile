@@ -7,6 +7,9 @@ BENCH    ?= frontend
 CORNER   ?= tt
 CROSSINGS := ss_hot,ss_high_supply,ff_low_supply,ff_cold,tt_cold,tt_hot,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := rect stress clamp knee ldo_dc ldo_loop limiter_loop startup onset hyst
+# cores for the records' runs (signoff's -j); empty uses signoff's default
+J ?=
+JOBS := $(if $(J),-j $(J))
 
 .PHONY: all netlists layout layout_png sim signoff test crossings wake clean
 
@@ -43,7 +46,7 @@ signoff: netlists
 crossings: netlists
 	@for bench in $(CROSSING_BENCHES); do \
 	    samples=0; [ $$bench = knee ] && samples=20; [ $$bench = hyst ] && samples=40; \
-	    signoff sim records/records.toml $$bench --corner $(CROSSINGS) --samples $$samples \
+	    signoff sim records/records.toml $$bench $(JOBS) --corner $(CROSSINGS) --samples $$samples \
 	        --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 \
 	        || echo "$$bench: signoff sim failed, see build/crossings.$$bench.log"; \
 	done
@@ -51,7 +54,7 @@ crossings: netlists
 
 # the whole front end from an empty store at -8 dBm, 1 uA on vreg, at each corner
 wake: netlists
-	signoff sim records/records.toml wake --corner tt,ss_cold,ff_hot --out build/wake
+	signoff sim records/records.toml wake $(JOBS) --corner tt,ss_cold,ff_hot --out build/wake
 
 test:
 	python3 -m pytest -q tests

@@ -119,10 +119,10 @@ C {lab_pin.sym} 440 100 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 100 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 100 2 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 100 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 230 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=1111 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 540 230 0 0 {name=R6 model=res_high_po_0p35 spiceprefix=X L=666 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 660 230 0 0 {name=R7 model=res_high_po_0p35 spiceprefix=X L=666 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 230 0 0 {name=R5 model=res_high_po_0p35 spiceprefix=X L=1111 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 230 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=555 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 230 0 0 {name=R6 model=res_high_po_0p35 spiceprefix=X L=333 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 660 230 0 0 {name=R7 model=res_high_po_0p35 spiceprefix=X L=333 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 230 0 0 {name=R5 model=res_high_po_0p35 spiceprefix=X L=555 mult=1}
 C {lab_pin.sym} 400 230 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 230 0 0 {name=l28 sig_type=std_logic lab=vss}
@@ -153,9 +153,10 @@ since the lvt pmos mismatches twice as much as the nmos} 820 -360 0 0 0.25 0.25 
 T {diodes, 3 fingers of 0.5/1} 240 150 0 0 0.25 0.25 {}
 T {cross pair, 5 fingers of the same unit:
 the 5:3 ratio sets the hysteresis} 880 60 0 0 0.25 0.25 {}
-T {about 1 Mohm: gm R near 3 cuts the loads mismatch
-seen at the input about 3x; 666 um is 1111 um scaled by 3/5
-so the cross pair keeps its current ratio. high_po, not
+T {about 0.55 Mohm: gm R near 1.5 cuts the loads mismatch
+seen at the input; 333 um is 555 um scaled by 3/5 so the
+cross pair keeps its current ratio. 1 Mohm left the pair
+60 mV of drain headroom at ff, 70 C, res high. high_po, not
 xhigh_po: the kit's xhigh model costs ngspice about 40 times
 the time of a high_po one} 300 300 0 0 0.25 0.25 {}
 T {small: they only read a latch that has decided} 940 360 0 0 0.25 0.25 {}

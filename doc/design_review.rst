@@ -219,9 +219,13 @@ signoff/revtag.toml; both run in CI.
      - Bias from the bias cell; a pfet_01v8_lvt pair of 16 um by 2 um, a
        degenerated latch load of equal unit fingers and a tail of three times
        the bias: 41.9 to 52.4 mV over the 40 samples at ss_cold, offset sigma
-       3.2 mV, delay at most 0.32 us.
-     - hyst with 40 samples at ss_cold (locked row comp_hyst), which also
-       prints offset_mv and delay_us.
+       3.2 mV, delay at most 0.32 us. The crossings then showed 16.4 mV at
+       ff, 70 C with res high, from too little drain headroom on the pair;
+       the load's source resistors were halved, for 38.4 to 55.0 mV at
+       ss_cold, offset sigma 3.5 mV, delay at most 0.34 us.
+     - hyst with 40 samples at ss_cold (locked row comp_hyst) and at ff_hot
+       (project row comp_hyst_ff_hot), which also prints offset_mv and
+       delay_us; `make crossings`.
    * - S10
      - The schematics were label grids written by a script.
      - serious

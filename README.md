@@ -157,8 +157,8 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make sim BENCH=b CORNER=c` | one bench at one corner with `signoff sim` | |
 | `make test` | measurement tests | |
 | `make signoff` | every check of signoff/revtag.toml | README results |
-| `make crossings` | each block's shortest bench at the eight crossings of records/records.toml | doc/crossings.rst |
-| `make wake` | the whole front end from an empty store at -8 dBm, 1 uA on vreg, at each corner | doc/design_notes.rst |
+| `make crossings` | each block's shortest bench at the eight crossings of records/records.toml (about 45 min on 5 cores with J=5) | doc/crossings.rst |
+| `make wake` | the whole front end from an empty store at -8 dBm, 1 uA on vreg, at each corner (about an hour a corner, one thread each; J=3 runs them side by side) | doc/design_notes.rst |
 
 ## Benches
 
@@ -185,6 +185,6 @@ bias and the regulator from bench/seed.inc.
 | ldo_loop | bias and ldo, closed-loop response from vref to the divider tap | pm_deg, gm_db |
 | startup | revtag, vrec ramped from zero, or restarted from a store at 0.65 V fed 15 uA | t_ready_us |
 | iq | revtag, vrec held, no carrier, vreg free | iq_ua |
-| hyst | comp biased from the bias cell on a slow triangle, 40 mismatch samples at ss_cold | hyst_mv, offset_mv, delay_us |
+| hyst | comp biased from the bias cell on a slow triangle, 40 mismatch samples at ss_cold and at ff_hot | hyst_mv, offset_mv, delay_us |
 | demod (records) | envdet, comp and bias through the antenna across a delimiter and data-0 symbols | rx_errors, delim_margin_mv |
 | wake (records) | revtag from an empty store at -8 dBm | t_wake_us |
