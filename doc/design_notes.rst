@@ -267,8 +267,9 @@ rx high at ff, 70 C, res and cap high, the high side of the load (x2) now sits
 below it, and the hysteresis spread to 16.4 mV at the low end. The shorter
 loads carry the NMOS mismatch less well, so the sigma at ss_cold rose from
 2.24 to 3.65 mV, while the spread at ff_hot fell from 25.5 to 46.2 mV
-(sigma 4.5 mV) to the figures above. The comparator draws about 0.33 uA from
-vreg at tt, its bias branch included.
+(sigma 4.5 mV) to the figures above. At tt the comparator, its bias branch
+included, draws 0.41 uA from vreg with rx high and 0.85 uA with rx low
+(hyst bench, vreg held at 1.4 V).
 
 Modulator
 ---------
@@ -469,14 +470,14 @@ limiter_pm at 43.1 degrees at ss_cold and 300 uA in a clean-clone CI run
 the res corner and temperature, so it went back too.
 
 The bias cell's start chain is 16 devices of 0.42 um by 20 um instead of 32,
-which doubles its current once the core runs (iq 1.936 uA at tt in a
+which doubles its current once the core runs (iq 1.936 uA at tt, with the comparator's earlier loads, in a
 `signoff sim` run before CI) and cut 16 of the whole circuit's 118 MOS
 devices.
 
 Whole circuit
 -------------
 
-.. list-table:: frontend in the clean-clone CI run of commit a5f8103 (2026-12-23), extracted rectifier core, antenna 502 ohm and 283.2 nH, figures from each run's log and post script
+.. list-table:: frontend in the clean-clone CI run of commit 2cf1b52 (2026-12-23), extracted rectifier core, antenna 502 ohm and 283.2 nH, figures from each run's log and post script
    :header-rows: 1
 
    * - Corner, load
@@ -488,54 +489,57 @@ Whole circuit
      - vdref above venv at the delimiter's end
    * - tt, 0.5 uA
      - 0
-     - 1.3800 to 1.4233 V
+     - 1.3872 to 1.4171 V
      - 1.874 V
-     - 46.2 mV
-     - 1.97 mV
-     - 69.5 mV
+     - 41.8 mV
+     - 1.67 mV
+     - 69.4 mV
    * - tt, 5 uA
      - 0
-     - 1.3826 to 1.4248 V
+     - 1.3868 to 1.4214 V
      - 1.871 V
-     - 73.0 mV
-     - -0.62 mV
-     - 69.1 mV
+     - 71.3 mV
+     - 1.75 mV
+     - 69.0 mV
    * - ss_cold, 0.5 uA
      - 0
-     - 1.3782 to 1.4225 V
+     - 1.3861 to 1.4150 V
      - 1.875 V
-     - 40.9 mV
-     - 0.77 mV
-     - 92.3 mV
+     - 36.0 mV
+     - 0.68 mV
+     - 92.1 mV
    * - ss_cold, 5 uA
      - 0
-     - 1.3816 to 1.4235 V
+     - 1.3870 to 1.4188 V
      - 1.872 V
-     - 66.0 mV
-     - 8.10 mV
-     - 92.0 mV
+     - 59.3 mV
+     - -0.50 mV
+     - 91.8 mV
    * - ff_hot, 0.5 uA
      - 0
-     - 1.3917 to 1.4218 V
+     - 1.3952 to 1.4191 V
      - 1.872 V
-     - 53.3 mV
-     - 1.79 mV
-     - 43.5 mV
+     - 51.3 mV
+     - 1.68 mV
+     - 43.6 mV
    * - ff_hot, 5 uA
      - 0
-     - 1.3891 to 1.4260 V
+     - 1.3909 to 1.4249 V
      - 1.870 V
-     - 82.2 mV
-     - 1.04 mV
-     - 42.8 mV
+     - 79.8 mV
+     - 1.63 mV
+     - 43.0 mV
 
 The smallest distance of a tx-high window's reflection from the CW
-reference was 0.338 to 0.354 in the same runs, against the decision
-threshold of 0.1. In the same CI run iq printed 1.937 uA at tt against the
-2 uA limit, clamp 1.908 V at every corner, startup 84.2 us at worst
-(ss_cold, 1 us ramp) and the restart 96.5 us at worst (ss_cold). The drift
-of 8.1 mV at ss_cold and 5 uA is the first symbol's recovery from the
-delimiter (see Frame length and CPU time).
+reference was 0.339 to 0.354 in the same runs, against the decision
+threshold of 0.1. In the same CI run iq printed 1.648 uA at tt against the
+2 uA limit, clamp 1.908 to 1.909 V, startup 82.1 us at worst (ss_cold, 1 us
+ramp) and the restart 94.5 us at worst (ss_cold). In the CI run of a5f8103,
+before the comparator's loads were shortened, iq read 1.937 uA: the longer
+loads lifted the comparator's high load node, which drives its output
+mirror, and with rx low it drew 1.98 uA from vreg at tt (hyst bench, vreg
+held) against 0.85 uA now. The drift at ss_cold and 5 uA, 8.1 mV in that run,
+reads -0.50 mV in this one.
 
 Wake from an empty store
 ------------------------

@@ -22,7 +22,7 @@ thesis, 2013), sections 3.2 to 3.5.
 ## Results
 
 The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
-on a clean clone of commit a5f8103 on 2026-12-23 (SIGNOFF OPEN for
+on a clean clone of commit 2cf1b52 on 2026-12-23 (SIGNOFF OPEN for
 revtag.toml, SIGNOFF PASS for rectifier.toml), with every analog block as
 transistors. The rectifier core is simulated from its extracted layout
 (capacitance only) in every bench that holds it (rect, and every
@@ -41,13 +41,13 @@ after the logic's are the project's own, in signoff/revtag.toml.
 | Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3979 | V | ss_cold sample 15 | 1.3979 | 1.4166 | met on the schematic |
 | Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4176 | V | ff_hot sample 5 | 1.3981 | 1.4176 | met on the schematic |
 | LDO loop phase margin over the load range | at least 45 | 86.659 | deg | ff_hot iload=0.5u | 86.659 | 94.418 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3782 | V | ss_cold iload=0.5u | 1.3782 | 1.3917 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.426 | V | ff_hot iload=5u | 1.4218 | 1.426 | met on the schematic |
-| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9084 | V | tt | 1.9079 | 1.9084 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3861 | V | ss_cold iload=0.5u | 1.3861 | 1.3952 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4249 | V | ff_hot iload=5u | 1.415 | 1.4249 | met on the schematic |
+| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9094 | V | ff_hot | 1.908 | 1.9094 | met on the schematic |
 | Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9137 | V | ff_hot sample 17 | 1.8877 | 1.9137 | met on the schematic |
-| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 84.173 | us | ss_cold tramp=1u | 1.65 | 84.173 | met on the schematic |
-| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.9366 | uA | tt | 1.9366 | 1.9366 | met on the schematic |
-| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 40.406 | mV | ss_cold sample 16 | 40.406 | 51.69 | met on the schematic |
+| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 82.113 | us | ss_cold tramp=1u | 1.09 | 82.113 | met on the schematic |
+| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.6483 | uA | tt | 1.6483 | 1.6483 | met on the schematic |
+| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 38.398 | mV | ss_cold sample 16 | 38.398 | 55.024 | met on the schematic |
 | Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33906 |  | ss_cold | 0.33906 | 0.35382 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
@@ -63,22 +63,23 @@ after the logic's are the project's own, in signoff/revtag.toml.
 | Limiter loop phase margin at 100 and 300 uA of shunt current | at least 45 | 48.875 | deg | ss_cold ishunt=300u | 48.875 | 67.864 | met on the schematic |
 | Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4029 | V | ss_cold | 1.4029 | 1.4087 | met on the schematic |
 | Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.411 | V | ff_hot | 1.4051 | 1.411 | met on the schematic |
-| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8749 | V | ss_cold iload=0.5u | 1.87 | 1.8749 | met on the schematic |
-| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 96.541 | us | ss_cold restart=1 tramp=1u | 61.408 | 96.541 | met on the schematic |
+| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8753 | V | ss_cold iload=0.5u | 1.87 | 1.8753 | met on the schematic |
+| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 94.501 | us | ss_cold restart=1 tramp=1u | 59.589 | 94.501 | met on the schematic |
 | Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9453 | V | ff_hot | 1.7013 | 1.9453 | met on the schematic |
+| Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples | at least 20, at most 80 | 37.346 | mV | ff_hot sample 16 | 37.346 | 52.688 | met on the schematic |
 
 - The whole front end recovers the delimiter and both data-0 pulses and
   returns all four backscatter half-symbols correctly at tt, ss_cold and
   ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs). At the end of
-  the delimiter vdref sits 42.8 to 92.3 mV above venv, the store droops 41 to
-  82 mV per reader pulse, and its drift between the two data-0 symbols is
-  -0.6 to 8.1 mV, which includes the first symbol's recovery from the
-  delimiter.
-- That CI run took 18.3 minutes of wall time on 8 cores and 122.0
+  the delimiter vdref sits 43.0 to 92.1 mV above venv, the store droops 36 to
+  80 mV per reader pulse, and its drift between the two data-0 symbols is
+  -0.5 to 1.7 mV.
+- That CI run took 20.1 minutes of wall time on 8 cores and 137.7
   CPU-minutes (user and system, from `/usr/bin/time` around `.ci/run`; CI
-  prints its own with `times`). One frontend run (31.2 us of carrier) took
-  9.4 to 10.4 minutes of CPU in it (run folders' times), and the six took
-  59.8. On a 2-core machine CI would take about 61 of its 120 minutes.
+  prints its own with `times`). One frontend run (31.2 us of carrier, one
+  ngspice thread) took 10.8 to 11.3 minutes in it (from its run folder's
+  file times), and the six took 66.9. On a 2-core machine CI would take
+  about 69 of its 120 minutes.
 - signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
   decks, an LVS match, rect_vout on the extracted netlist, and a planted
   layout fault that LVS refuses. revtag.toml plants a divider slip that
