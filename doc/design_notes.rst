@@ -186,7 +186,7 @@ twice as long until the crossings run showed that they left the input pair
 too little drain headroom at ff, 70 C with res high (see Design failures,
 Comparator load headroom).
 
-.. list-table:: demod (envdet, comp, bias cell and the RF port's other cells through the antenna; CW, delimiter, three data-0 symbols, CW tail), `signoff sim records/records.toml demod --corner tt,ss_cold,ff_hot` and `--corner tt --at pav_dbm=0`
+.. list-table:: demod (envdet, comp, bias cell and the RF port's other cells through the antenna; CW, delimiter, three data-0 symbols, CW tail), `signoff sim records/records.toml demod --corner tt,ss_cold,ff_hot`, and with `--at pav_dbm=0` at each corner
    :header-rows: 1
 
    * - Run
@@ -219,6 +219,18 @@ Comparator load headroom).
      - 211.5 mV
      - 0.372 V
      - 45.9 mV
+   * - ss_cold at 0 dBm
+     - 0 of 4
+     - 89.3 mV
+     - 216.4 mV
+     - 0.403 V
+     - 50.9 mV
+   * - ff_hot at 0 dBm
+     - 3
+     - -24.6 mV
+     - 135.9 mV
+     - 0.331 V
+     - 40.4 mV
 
 These runs were made on the netlists of the commit that records them (the
 drawn rectifier, the antenna of the second match, envdet's resistors on
@@ -226,17 +238,23 @@ res_high_po, the comparator with 555 and 333 um loads). The smallest
 delimiter margin at -8 dBm (42.9 mV, ff_hot) is 4.2 times the comparator's
 3-sigma offset at ff_hot (10.1 mV, from the hyst table below).
 
-At 0 dBm the margin is gone: at the end of the delimiter vdref sits 9.1 mV
-below venv, and rx stays low only because the comparator's hysteresis
-(about 47 mV) holds it. The carrier's 10% residue during the delimiter keeps
-venv at 0.156 V (0.092 V at -8 dBm) while vdref decays to about the same
-level. The same record made with the first antenna (880 ohm, 341 nH) and
-envdet on res_xhigh_po read 42.2 mV. The specification asks for the data
-path at -8 dBm only, and the frontend bench holds it there at every corner,
-but a tag near the reader is expected to decode too, so the miss stands in
+At 0 dBm the margin is gone at tt and ff_hot. At the end of the delimiter
+vdref sits 9.1 mV below venv at tt, where rx stays low only because the
+comparator's hysteresis (about 47 mV) holds it, and 24.6 mV below at ff_hot,
+where rx rises inside the delimiter and the run counts 3 errors. The
+carrier's 10% residue during the delimiter holds venv at 0.156 V at tt and
+0.193 V at ff_hot (0.092 V at tt and -8 dBm), and at ff_hot venv falls only
+136 mV in the first 0.5 us, while vdref decays below it. A scratch netlist
+with a regular-threshold switch (nfet_01v8) beside R3 read -8.3 mV at tt and
+0 dBm and the same margins as above at -8 dBm, so the switch's residual
+conduction is not the cause; venv's level under the residue is. The same
+record made with the first antenna (880 ohm, 341 nH) and envdet on
+res_xhigh_po read 42.2 mV at tt. The specification asks for the data path
+at -8 dBm only, and the frontend bench holds it there at every corner, but a
+tag near the reader is expected to decode too, so the miss stands in
 signoff/pending (delimiter_0dbm) and was not mended in this round. With
-carrier at 0 dBm vdref sits 45.9 mV below venv, outside the 30 to 40 mV
-aimed for, because the offset is a fixed fraction of venv.
+carrier at 0 dBm vdref sits 40.4 to 50.9 mV below venv, outside the 30 to
+40 mV aimed for, because the offset is a fixed fraction of venv.
 
 .. list-table:: hyst, 40 fixed-seed samples, common mode 0.26 V, bias from the bias cell, `signoff sim signoff/revtag.toml hyst --corner ss_cold,tt,ff_hot --samples 40` (loads of 555 and 333 um)
    :header-rows: 1

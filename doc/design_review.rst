@@ -161,7 +161,10 @@ signoff/revtag.toml; both run in CI.
      - A switch gated by the rectified envelope opens vdref's charging path
        when the carrier falls, so vdref charges through a short path with
        carrier and decays through a long one without. The frontend frame now
-       starts with a 12.5 us delimiter after the CW lead-in.
+       starts with a 12.5 us delimiter after the CW lead-in. Open at
+       0 dBm: the demod record there reads vdref 24.6 mV below venv at
+       ff_hot, with 3 rx errors, because the carrier's residue holds venv
+       up (signoff/pending, delimiter_0dbm).
      - frontend (locked rows main_tt and main) at every corner, which also
        prints delim_margin_mv; the demod record (records/records.toml).
    * - S4
