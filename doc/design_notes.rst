@@ -614,7 +614,9 @@ records it. Every row held except one, which stands in signoff/pending:
   0 C).
 
 The first run of this round, with the comparator's loads at 1111 and 666 um,
-read the hysteresis at 16.4 to 16.8 mV in 2 of 320 samples; with the shorter
+read the hysteresis under 20 mV in 2 of 320 samples, both at ff and 70 C:
+16.79 mV at 1.6 V with res low and 16.85 mV at 1.95 V with res high (the run
+before this round read 16.4 mV at the latter); with the shorter
 loads (see Design failures, Comparator load headroom) the 320 samples read
 35.5 to 57.0 mV. The clamp at ss, 70 C, which the first cut's knee took to
 1.992 V, read 1.902 to 1.918 V over the crossings, and the knee over 160
@@ -682,10 +684,12 @@ Comparator hysteresis
    4 mV more. The ratio is now 1.6, for 44.7 mV.
 
 Comparator load headroom
-   `make crossings` read the hysteresis at 16.4 mV in 2 of 320 samples at
-   ff, 70 C with res and cap high, against 20 mV. With rx high the load's
-   high side (its diode, over a 1111 um source resistor) sat 63 mV below the
-   pair's tail node there, so the input device on that side ran with 63 mV
+   `make crossings` read the hysteresis under 20 mV in 2 of 320 samples,
+   both at ff and 70 C (16.4 mV with res and cap high in one run, 16.79 and
+   16.85 mV at 1.6 V with res low and at 1.95 V with res high in the next).
+   With rx high at ff, 70 C with res and cap high, the load's high side (its
+   diode, over a 1111 um source resistor) sat 63 mV below the pair's tail
+   node, so the input device on that side ran with 63 mV
    across it and out of saturation, and the current ratio that sets the
    hysteresis rested on its mismatch. Halving the four source resistors
    (555 and 333 um) left 145 mV and brought the same 40 samples to 37.3 to
