@@ -1,7 +1,6 @@
-frontend: whole front end through a reader frame and a backscatter reply at -8 dBm
+frontend: whole front end and its logic through a reader frame and the logic's backscatter reply at -8 dBm
 .param pav_dbm = -8
 .param iload = 5u
-.param clock_period = 390.625n
 .param clock_width = 20n
 .param max_step = 50p
 
@@ -19,13 +18,27 @@ vref_source vref_drive 0 0.7
 rref vref_drive vref 1meg
 
 * LOGIC
-* tx from the logic's output stage, rx into a gate input, and the logic's supply current
-* drawn as a 2.56 MHz train of short pulses whose average is iload.
-rtx tx_drive tx 5k
+* tag_logic runs in Icarus through d_cosim, compiled from bench/cosim/tag_cosim.sv into the
+* run's folder by the control block. Clock, reset and reply_start come from sources with
+* real edges, rx enters through a gate input and a threshold at half the rail, and tx leaves
+* through the output stage's 5 kohm.
+* The clock leads the supply current's pulses by clock_lead, so that each tx edge is over
+* before a pulse starts. With both on one instant the transient stalled at the reply's last
+* edge at tt (timestep too small in the modulator's varactors).
+vclock clock_level 0 pulse(0 {vreg} {clock_delay - clock_lead} {clock_edge} {clock_edge} {clock_period/2 - clock_edge} {clock_period})
 crx rx 0 5f
-iclock vreg 0 pulse(0 {iload*clock_period/clock_width} 10n 2n 2n {clock_width - 2n} {clock_period})
+ato_logic [clock_level reset_level rx reply_level] [clk rst_n rx_bit reply_start] to_logic
+alogic [clk rst_n rx_bit reply_start] [tx_bit symbol_valid symbol1 symbol0] tag_logic
+afrom_logic [tx_bit] [tx_drive] from_logic
+rtx tx_drive tx 5k
+.model to_logic adc_bridge(in_low={vreg/2} in_high={vreg/2})
+.model tag_logic d_cosim simulation="ivlng" sim_args=["tag_cosim"]
+.model from_logic dac_bridge(out_low=0 out_high={vreg} t_rise=5n t_fall=5n)
+
+* the logic's supply current, a train of short pulses at each clock edge whose average is iload
+iclock vreg 0 pulse(0 {iload*clock_period/clock_width} {clock_delay} 2n 2n {clock_width - 2n} {clock_period})
 * the load's average in the operating point, handed over to the train at its first edge
-iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
+iprecharge vreg 0 pwl(0 {iload} {clock_delay} {iload} {clock_delay + 1e-9} 0)
 
 * CW STEADY STATE
 * The store and the envelope nodes start precharged. vreg is left to the loop, because
@@ -38,7 +51,18 @@ iprecharge vreg 0 pwl(0 {iload} 10n {iload} 11n 0)
 .tran 10n {frame_stop} 0 {max_step}
 
 .control
+* XSPICE devices lower trtol from 7 to 1 for the whole circuit, which nearly doubles the run time.
+* Keep the analog benches' default, since the logic's events set their own breakpoints.
+set xtrtol=7
+
+* COMPILE THE LOGIC
+* A stale compile is removed first. ngspice only warns when the file is missing and leaves
+* the outputs at zero, which measure.frontend refuses.
+shell rm -f tag_cosim
+shell iverilog -g2012 -s tag_cosim -o tag_cosim $ROOT/bench/cosim/tag_cosim.sv $ROOT/rtl/fm0_encoder.sv $ROOT/rtl/rx_sync.sv $ROOT/rtl/pie_decoder.sv $ROOT/rtl/tag_logic.sv
 run
+eprint tx_bit symbol_valid symbol1 symbol0 > logic.txt
+
 set wr_singlescale
 set wr_vecnames
 

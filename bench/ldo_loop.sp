@@ -64,6 +64,9 @@ if ok
     let ugf = f_unity/1e3
     echo "pm_deg = $&margin"
     echo "ugf_khz = $&ugf"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop.txt loop_db loop_deg
     let below = loop_deg lt -180
     if vecmax(below) gt 0
       meas ac gain_at_flip find loop_db when loop_deg=-180 fall=1
@@ -75,6 +78,19 @@ if ok
   else
     echo "no unity crossing of the loop gain between 1 Hz and 100 MHz"
   end
+
+  * OUTPUT NOISE
+  * An estimate from .noise at the operating point, the bench's 1 Mohm reference resistor
+  * included. At 20 points a decade from 10 Hz, points 40 and 80 are 1 kHz and 100 kHz.
+  noise v(vreg) vref_source dec 20 10 10meg
+  setplot noise1
+  let nv_1k = onoise_spectrum[40]*1e9
+  let nv_100k = onoise_spectrum[80]*1e9
+  echo "noise_1k_nv = $&nv_1k"
+  echo "noise_100k_nv = $&nv_100k"
+  setplot noise2
+  let total_uv = onoise_total*1e6
+  echo "noise_uv = $&total_uv"
 else
   echo "false operating point: vreg $&v(vreg), fb $&v(xldo.fb), bias diode $&v(xbias.nd)"
 end

@@ -28,6 +28,15 @@ let vreg_end = v(vreg)[length(time) - 1]
 let vrec_end = v(vrec)[length(time) - 1]
 echo "vreg_end = $&vreg_end"
 echo "vrec_end = $&vrec_end"
+
+* TRACES FOR THE DATASHEET
+let vrec = v(vrec)
+let vreg = v(vreg)
+linearize vrec vreg
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vrec vreg
+setplot tran1
 if inside[length(time) - 1]
   let outside_time = time*(1 - inside)
   let t_wake = vecmax(outside_time)*1e6

@@ -648,6 +648,174 @@ The drawings were checked through their netlists. One SVG export of the
 limiter, turned into a PNG with ImageMagick, showed its devices but not its
 wires, so no drawing was checked by eye.
 
+Sensitivity
+-----------
+
+`make sensitivity` runs rect on the extracted core at each corner from -17
+to -7 dBm in 1 dB steps, then from -14.75 to -13.25 dBm in quarter steps near
+the edge. rect holds vrec at levels from 1.4 V up, so it gives no figure
+where even 1.4 V draws under 10 uA, and none where a held level has not
+settled to 0.1 uA within its window. The coarse sweep ran at all three
+corners, and the quarter steps at -14.75, -14.5 and -14.25 dBm at tt and
+ff_hot and at -13.75, -13.5 and -13.25 dBm at ss_cold
+(`signoff sim signoff/revtag.toml rect -j 2 --corner C --at pav_dbm=...`).
+
+.. list-table:: Lowest available power for 1.6 V into 10 uA, extracted core, linear between the two runs around it
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity
+     - vrec into 10 uA at -14 dBm and at -8 dBm
+   * - tt
+     - -14.26 dBm
+     - 1.741 V, 3.487 V
+   * - ss_cold
+     - not reached by the runs: 2.027 V at -13.25 dBm
+     - no figure, 3.729 V
+   * - ff_hot
+     - -14.28 dBm
+     - 1.696 V, 3.181 V
+
+At ss_cold every run at -13.5 dBm and below gave no figure, because a held
+level near 1.4 V was still drifting by more than 0.1 uA at the end of its
+window. The sensitivity there lies below -13.25 dBm and was not measured.
+The product of 10 uA and vrec over the available power peaks at 42 to 44%
+between -14.5 and -13 dBm and falls to 17 to 19% at -7 dBm, where the
+rectifier is far from its matched load.
+
+Model
+-----
+
+The real-number model (model/revtag.sv) advances on a 1 ns step and reads
+its parameters from a file of name and value lines. It stops on a missing
+file, a missing parameter or a line it cannot read.
+
+- The rectifier delivers isc (1 - (vrec/voc)^k) into the store. voc and isc
+  follow power laws in available power through two extracted levels (-8 and
+  -14 dBm), and the carrier power scales with the envelope squared.
+- The store's capacitance and the front end's quiescent conductance across
+  it are read from a slow ramp of the top cell with the port shorted.
+- The limiter sinks its own conductance plus an EKV-shaped shunt current
+  fitted to a DC sweep of the cell.
+- The regulator is one pole toward the lower of its set point and its
+  dropout limit.
+- venv follows the envelope with separate rise and fall times. vdref charges
+  toward its share of venv while venv is above it and decays slowly
+  otherwise, and the comparator applies its offset, hysteresis and delay.
+- tx selects one of two complex reflection coefficients.
+
+The model bench (bench model, `python3 -m measure.model`) extracts these at
+each corner from short decks in bench/model and from the hyst deck, at held
+levels and loads away from the compared point (5 to 48 uA of rectifier
+current, 5 and 20 uA from the regulator). It then runs the model at -8 dBm
+with 10 uA drawn from vreg and compares vrec with a 1.2 us run of the whole
+front end at the same point, which starts where the model settles and must
+creep by under 1 mV.
+
+.. list-table:: model bench, `signoff sim` at each corner before CI (scratch configuration holding the same bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vrec, model against transistors
+     - 1.8672 against 1.8683 V
+     - 1.8679 against 1.8689 V
+     - 1.8611 against 1.8646 V
+   * - voc at -8 and -14 dBm
+     - 3.670, 2.555 V
+     - 3.935, 2.750 V
+     - 3.355, 2.285 V
+   * - Knee at 100 and 300 uA
+     - 1.8830, 1.9049 V
+     - 1.8823, 1.9021 V
+     - 1.8823, 1.9070 V
+   * - abs(G) at tx low and high
+     - 0.031, 0.360
+     - 0.050, 0.333
+     - 0.092, 0.402
+   * - CPU of the run
+     - 181 to 201 s
+     - 139 to 173 s
+     - 137 to 163 s
+
+At -8 dBm into 10 uA the whole front end sits on the limiter, so
+vrec_error_mv mainly tests the limiter's law, while voc_v and rout_kohm
+show the rectifier. The model's own port deck runs at a 50 ps step like the
+whole-circuit benches, and reads 3.5 to 9% less rectifier current than
+rect's 15 ps step between 1.4 and 3.0 V at tt.
+
+`make model_records` runs the model at tt: a power sweep from -14 to 0 dBm
+through the frontend's frame with 5 uA, the long command frame (delimiter
+and 16 data-0 symbols) at 0.5 and 5 uA, and the wake from an empty store at
+-8 dBm with 1 uA. Every frame decoded with no errors, vrec stayed between
+1.633 and 1.900 V over the sweep, and the long frame's store fell to
+1.688 V at 5 uA. The wake took 56.5 us on the model
+against 48.4 us on transistors (make wake, tt), 17% slow; with each corner's
+parameters it took 70.0 us at ss_cold and 45.2 us at ff_hot against 59.8 and
+36.9 us. The model's venv law comes from one 90% pulse at -8 dBm, so it
+decodes at 0 dBm where the transistors lose the delimiter at ff_hot.
+
+Logic
+-----
+
+The tag's logic (rtl/) runs from vreg on a 2.56 MHz clock. rx_sync passes
+rx through two flops and a filter that follows a new level only once it has
+held for 3 clocks (1.2 us). pie_decoder times the filtered rx in clocks (Tari
+is 16) and reports each symbol at the rising edge that ends it, 5 to 6
+clocks after rx rises. A low of 20 to 40 clocks is a delimiter, and between
+rising edges 10 to 19 clocks is a data-0 and 20 to 40 a data-1. Data symbols
+count only after a delimiter. fm0_encoder sends MSB first at 640 kHz (two
+clocks a half-symbol), ends with a dummy data-1, and raises tx one clock
+after the edge that samples reply_start.
+
+logic_bench runs tag_logic around the model with the typical parameters in
+Icarus: data pulses with no delimiter, six commands with data-1 at 1.5, 1.75
+and 2 Tari, eleven replies of 1 to 8 bits read back as FM0 from the model's
+reflection coefficient, and a reset inside a reply and inside a command.
+It made 406 checks with no failure and found no unknown output, and it
+caught each slip tried on copies of rtl/ (tx without reset, framing kept
+through reset, the data-1 threshold at 26 clocks, a second reply_start
+honoured, the planted mid-symbol inversion on data-1).
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy
+of the project, and each must turn a met row into a missed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - rectifier_well_slip
+     - deep n-well drawn for stage 3 only
+     - LVS in signoff/rectifier.toml
+   * - ldo_divider_slip
+     - the regulator divider's lower leg mistyped
+     - ldo_vout_min
+   * - limiter_tail_slip
+     - the limiter's tail resistor R3 entered at 520 um instead of 1040 um
+     - iq
+   * - fm0_mid_symbol_polarity
+     - the encoder's mid-symbol inversion on data-1 instead of data-0
+     - logic_failures
+
+The limiter slip moves the model's figures. With it the model bench at tt
+printed knee_v 1.8226 V (1.8830 V without it), a quiescent load on vrec of
+4.633 uA (1.647 uA) and a model vrec of 1.8139 V (1.8672 V), while iq read
+4.634 uA against its 2 uA limit (`signoff sim` of model and iq on a patched
+copy). The same slip at a tenth of the length (104 um) lit the shunt at
+1.8 V, iq read 1141 uA, and the model bench stopped because the front end's
+quiescent conductance came out negative, so the milder slip was kept.
+A divider slip that raised the knee (the lower string at 1200 um) was tried
+first and moved the knee to 1.9858 V at tt, but a fault on clamp_mismatch
+reruns 60 knee samples, about 5 CPU-minutes at 5 s a run, against 7 s for
+one iq run.
+
 Design failures
 ---------------
 

@@ -268,6 +268,166 @@ def test_store_figures_reject_a_short_run():
         frontend.store_figures(time[short], vrec[short], frame.data_pulses(), frame.drift_window())
 
 
+
+# LOGIC IN THE FRONTEND BENCH
+
+LATENCY = 6 * frame.clock_period()
+
+
+def write_events(path, symbols=None, tx_edges=None, extra=()):
+    """An eprint table of the logic's outputs: each symbol flagged for one clock, tx at its edges."""
+    if symbols is None:
+        symbols = [(at + 0.4e-6 + LATENCY, code) for at, code in frame.expected_symbols()]
+    if tx_edges is None:
+        tx_edges = frontend.expected_tx_edges()
+    changes = [(0.0, "symbol_valid", 0), (0.0, "symbol1", 0), (0.0, "symbol0", 0), (0.0, "tx_bit", 0)]
+    for at, code in symbols:
+        changes += [(at, "symbol_valid", 1), (at, "symbol1", code >> 1), (at, "symbol0", code & 1)]
+        changes += [(at + frame.clock_period(), name, 0) for name in ("symbol_valid", "symbol1", "symbol0")]
+    changes += [(at + 3e-9, "tx_bit", level) for at, level in tx_edges]
+    changes += list(extra)
+    names = ["tx_bit", "symbol_valid", "symbol1", "symbol0"]
+    state = dict.fromkeys(names, 0)
+    lines = ["", "**** Results Data ****", "", "Time or Step"] + names + ["", ""]
+    for time in sorted({time for time, _, _ in changes}):
+        for at, name, value in changes:
+            if at == time:
+                state[name] = value
+        lines.append(f"{time:.9e}" + "".join(f"    {state[name]}s" for name in names))
+    lines += ["", "", "", "**** Messages ****", ""]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def logic_result(tmp_path, **options):
+    write_events(tmp_path / "logic.txt", **options)
+    symbols, errors, tx_wrong = frontend.logic_errors(str(tmp_path))
+    return len(symbols), errors, tx_wrong
+
+
+def test_logic_known_answer(tmp_path):
+    assert logic_result(tmp_path) == (frame.SYMBOLS + 1, (0, 0, 0), 0)
+    names, rows = frontend.read_events(str(tmp_path / "logic.txt"))
+    codes = [code for _, code in frontend.recovered_symbols(names, rows)]
+    assert codes == [1] + [2] * frame.SYMBOLS
+
+
+def test_logic_reads_ngspice_table(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("\n**** Results Data ****\n\nTime or Step\ntx_bit\nsymbol_valid\nsymbol1\nsymbol0\n\n\n"
+                    "0.000000000e+00    0s    0s    0s    0s\n"
+                    "1.681027500e-05    0s    1s    0s    1s\n"
+                    "1.720090000e-05    0s    0s    0s    0s\n"
+                    "2.306027500e-05    0s    1s    1s    0s\n"
+                    "\n\n\n**** Messages ****\n\n**** Statistics ****\n")
+    names, rows = frontend.read_events(str(path))
+    assert frontend.recovered_symbols(names, rows) == [(1.681027500e-05, 1), (2.306027500e-05, 2)]
+
+
+def test_logic_wrong_symbol_is_caught(tmp_path):
+    symbols = [(at + 0.4e-6 + LATENCY, code) for at, code in frame.expected_symbols()]
+    for index in (0, len(symbols) - 1):
+        changed = list(symbols)
+        changed[index] = (changed[index][0], 3)
+        assert logic_result(tmp_path, symbols=changed)[1] == (0, 0, 1)
+
+
+def test_logic_lost_and_added_symbols_in_either_order(tmp_path):
+    symbols = [(at + 0.4e-6 + LATENCY, code) for at, code in frame.expected_symbols()]
+    for dropped in (0, len(symbols) - 1):
+        kept = [symbol for index, symbol in enumerate(symbols) if index != dropped]
+        assert logic_result(tmp_path, symbols=kept)[1] == (1, 0, 0)
+    for extra in ((1.0e-6, 2), (symbols[-1][0] + 2 * frame.clock_period(), 2)):
+        assert logic_result(tmp_path, symbols=sorted(symbols + [extra]))[1] == (0, 1, 0)
+
+
+def test_logic_late_symbol_is_lost_and_added(tmp_path):
+    symbols = [(at + 0.4e-6 + LATENCY, code) for at, code in frame.expected_symbols()]
+    symbols[1] = (symbols[1][0] + frontend.SYMBOL_LATE, symbols[1][1])
+    assert logic_result(tmp_path, symbols=symbols)[1] == (1, 1, 0)
+
+
+def test_logic_unknown_symbol_is_wrong(tmp_path):
+    symbols = [(at + 0.4e-6 + LATENCY, code) for at, code in frame.expected_symbols()]
+    at = symbols[0][0]
+    path = write_events(tmp_path / "logic.txt", symbols=symbols)
+    text = open(path).read().replace(f"{at:.9e}    0s    1s    0s    1s", f"{at:.9e}    0s    1s    Us    1s")
+    (tmp_path / "logic.txt").write_text(text)
+    assert frontend.logic_errors(str(tmp_path))[1] == (0, 0, 1)
+
+
+def test_logic_tx_one_clock_late_or_missing(tmp_path):
+    edges = frontend.expected_tx_edges()
+    late = [(at + frame.clock_period(), level) for at, level in edges]
+    assert logic_result(tmp_path, tx_edges=late)[2] == 2 * len(edges)
+    assert logic_result(tmp_path, tx_edges=edges[:-1])[2] == 1
+
+
+def test_logic_outputs_that_never_move_fail(tmp_path):
+    with pytest.raises(WaveformError, match="never moved"):
+        logic_result(tmp_path, symbols=[], tx_edges=[])
+
+
+def test_logic_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        frontend.logic_errors(str(tmp_path))
+    path = write_events(tmp_path / "logic.txt")
+    good = open(path).read()
+    for bad in (good.replace("Time or Step", "Time"), good.replace("    1s", "    7s", 1),
+                good.replace("    1s", "", 1), "", good.split("\n\n\n")[0]):
+        (tmp_path / "logic.txt").write_text(bad)
+        with pytest.raises(WaveformError):
+            frontend.logic_errors(str(tmp_path))
+
+
+def test_frontend_post_script_fails_without_logic_table(tmp_path):
+    result = subprocess.run(["python3", "-m", "measure.frontend", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such event file" in result.stderr
+
+
+def test_frame_follows_the_logic_clock():
+    period = frame.clock_period()
+    assert frame.half_symbol() == pytest.approx(2 * period)
+    edges = (frame.TX_START - frame.clock_delay()) / period
+    assert edges == pytest.approx(round(edges), abs=1e-9) and 0 <= frame.clock_delay() < period
+    assert 0 < frame.CLOCK_LEAD < period / 10
+    clock = frame.logic_clock_delay()
+    assert frame.clock_delay() - clock == pytest.approx(frame.CLOCK_LEAD)
+    rise, fall = frame.reply_start_pulse()
+    sampled = [k for k in range(200) if rise < clock + k * period < fall + frame.CLOCK_EDGE]
+    assert len(sampled) == 1
+    assert clock + (sampled[0] + 1) * period == pytest.approx(frame.TX_START - frame.CLOCK_LEAD)
+    assert frontend.expected_tx_edges()[0] == pytest.approx((frame.TX_START - frame.CLOCK_LEAD, 1))
+    phase = (frame.reset_release() - clock) / period % 1
+    assert phase == pytest.approx(0.5)
+    assert frame.RESET_RELEASE <= frame.reset_release() < frame.LEAD_IN
+    assert [code for _, code in frame.expected_symbols()] == [1] + [2] * frame.SYMBOLS
+    assert frame.expected_symbols()[-1][0] + frontend.SYMBOL_LATE < frame.STOP
+
+
+def test_long_frame_follows_its_deck(tmp_path):
+    short = frame.SYMBOLS
+    try:
+        (tmp_path / "run.sp").write_text("frontend\n.param frame_symbols = 16\n")
+        frontend.use_run_frame(str(tmp_path))
+        assert len(frame.data_pulses()) == 16
+        assert frame.TX_START == pytest.approx(frame.DATA_START + 16 * frame.TARI + frame.REPLY_GAP)
+        assert [code for _, code in frame.expected_symbols()] == [1] + [2] * 16
+        assert frame.STOP > frame.TX_START + 4 * frame.half_symbol()
+        assert ".param frame_symbols = 16" in frame.include_text()
+    finally:
+        frame.configure(short)
+    assert len(frame.data_pulses()) == short
+
+
+def test_run_deck_without_symbol_count_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("frontend\n.param frame_stop = 31u\n")
+    with pytest.raises(ValueError):
+        frontend.use_run_frame(str(tmp_path))
+
+
 # BAD INPUTS
 
 def test_missing_file(tmp_path):

@@ -111,6 +111,59 @@ extraction (capacitance only). The other cells are not drawn yet.
 
 ![rectifier core](doc/rectifier_layout.png)
 
+doc/datasheet.rst is the IP's datasheet: pins, operating conditions, the
+results, the main curves and the changes from the published design.
+
+## Logic
+
+The tag's logic is SystemVerilog in rtl/, one module a file, clocked at
+2.56 MHz from the tag and reset by rst_n (asynchronous, active low). It runs
+from vreg. rx_sync passes the comparator's output through two flops and a
+filter that follows a new level only once it has held for 3 clocks (1.2 us).
+pie_decoder times the filtered rx in clocks (Tari 6.25 us is 16 clocks) and
+reports each symbol at the rising edge that ends it, 5 to 6 clocks after rx
+rises.
+
+| Symbol | Measured | Accepted |
+|---|---|---|
+| delimiter | low time | 20 to 40 clocks (7.8 to 15.6 us) |
+| data-0 | rising edge to rising edge | 10 to 19 clocks |
+| data-1 | rising edge to rising edge | 20 to 40 clocks |
+
+Data symbols count only after a delimiter, and a period out of range or a
+reset drops the frame until the next delimiter. fm0_encoder sends the reply
+at a link frequency of 640 kHz (two clocks a half-symbol), MSB first,
+followed by a dummy data-1 and with no preamble. tx rises exactly one clock
+after the edge that samples reply_start high, and a reply of n bits leaves tx
+low 4(n + 1) clocks after that. A reply_start during a reply is ignored.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 2.56 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| rx | in | 1 | comparator output, high while the carrier is up, asynchronous |
+| reply_start | in | 1 | a pulse starts the reply |
+| reply_data | in | 8 | reply, sent MSB first |
+| reply_bits | in | 3 | number of bits to send, 0 for 8 |
+| tx | out | 1 | reflection state, low at rest |
+| symbol_valid | out | 1 | high for one clock per recovered symbol |
+| symbol | out | 2 | 1 delimiter, 2 data-0, 3 data-1, 0 between symbols |
+
+The logic goes through the kit's stock OpenROAD flow (sky130hd) from
+flow/run.sh, timed at ss_n40C_1v35 and ff_n40C_1v56 with a 5% derate. In the
+frontend bench it runs in Icarus inside ngspice (d_cosim): the encoder drives
+tx and the synchroniser and decoder read rx.
+
+## Model
+
+model/revtag.sv is a real-number SystemVerilog model of the whole front end
+for the chip's simulations, with real-valued ports for the available power,
+the reader's envelope, the load, vrec and vreg, and logic ports for tx and
+rx. It reads its parameters from a file that the model bench writes at each
+corner from simulations of the blocks; model/revtag_tt.params is the typical
+set, made by `make model_params`. The design notes (Model) give its
+equations and how each parameter is extracted.
+
 ## Changes from the published design
 
 - The rectified node is capped at 1.95 V by the 1.8 V devices, so the limiter
@@ -137,8 +190,10 @@ extraction (capacitance only). The other cells are not drawn yet.
 ## Running it
 
 The project needs `signoff`, the sign-off tool installed on these machines,
-besides ngspice, xschem, Magic, Python 3 with NumPy and pytest, Tcl and make. Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off.
+besides ngspice, xschem, Magic, Icarus Verilog, Verilator, OpenROAD with its
+flow scripts (ORFS), Python 3 with NumPy and pytest (matplotlib for the
+datasheet's curves), Tcl and make. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off.
 
 ```
 make sim BENCH=frontend CORNER=tt     # the main job: the whole front end through a reader frame
@@ -160,6 +215,15 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make signoff` | every check of signoff/revtag.toml | README results |
 | `make crossings` | each block's shortest bench at the eight crossings of records/records.toml (about 45 min on 5 cores with J=5) | doc/crossings.rst |
 | `make wake` | the whole front end from an empty store at -8 dBm, 1 uA on vreg, at each corner (about an hour a corner, one thread each; J=3 runs them side by side) | doc/design_notes.rst |
+| `make model` | the model bench at tt, ss_cold and ff_hot | doc/design_notes.rst |
+| `make model_params` | the model bench at tt, written to model/revtag_tt.params | model/revtag_tt.params |
+| `make model_records` | on the model at tt: a power sweep from -14 to 0 dBm through the reader frame, the long command frame and the wake | doc/design_notes.rst |
+| `make logic` | Verilator lint of rtl/ and the logic testbench around the model, into build/logic/ | |
+| `make flow` | the logic through the stock OpenROAD flow, into build/flow/ | |
+| `make frame_source` | the whole front end through the reader frame with tx from a source and rx decoded in Python, at tt | |
+| `make long_frame` | the whole front end with its logic through a delimiter and 16 data-0 symbols at ss_cold (about an hour on one thread) | doc/design_notes.rst |
+| `make sensitivity` | rect on the extracted core from -17 to -7 dBm at each corner, finer near 1.6 V (about 2.5 CPU-hours; J sets the cores) | doc/design_notes.rst, doc/datasheet.rst |
+| `make datasheet` | the datasheet's curves from the recorded runs in build/records, making any that is missing | doc/*.png |
 
 ## Benches
 
