@@ -75,20 +75,20 @@ sensitivity: netlists layout
 
 # DATASHEET
 # Each curve is drawn from a recorded run in build/records, made here when it is missing.
-build/records/sensitivity/spec/values.csv:
+build/records/sensitivity_edge/spec/values.csv:
 	$(MAKE) sensitivity
 
-build/records/ldo_loop/spec/values.csv: netlists
+build/records/ldo_loop/spec/values.csv: | netlists
 	signoff sim $(CONFIG) ldo_loop --corner tt --out build/records/ldo_loop
 
-build/records/frame/spec/values.csv: netlists layout
+build/records/frame/spec/values.csv: | netlists layout
 	signoff sim $(CONFIG) frontend --corner tt --at iload=5u --out build/records/frame
 
-build/records/wake/spec/values.csv: netlists layout
-	signoff sim records/records.toml wake --corner tt --out build/records/wake
+build/model_records/wake_trace.txt:
+	$(MAKE) model_records
 
-datasheet: build/records/sensitivity/spec/values.csv build/records/ldo_loop/spec/values.csv \
-	    build/records/frame/spec/values.csv build/records/wake/spec/values.csv
+datasheet: build/records/sensitivity_edge/spec/values.csv build/records/ldo_loop/spec/values.csv \
+	    build/records/frame/spec/values.csv build/model_records/wake_trace.txt
 	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
 	python3 records/datasheet.py build/records doc
 
@@ -121,7 +121,7 @@ model_records:
 	    && grep -q '^errors = ' build/model_records/long_frame_$$load.txt || { echo "long frame at $$load A failed"; exit 1; }; \
 	done
 	$(MODEL_RUN) bench/model/point.sv -s model_point -Pmodel_point.ILOAD=1e-6 -Pmodel_point.STOP_US=200
-	vvp -n build/model_records/run.vvp > build/model_records/wake.txt
+	vvp -n build/model_records/run.vvp +trace=build/model_records/wake_trace.txt > build/model_records/wake.txt
 	@grep -q '^model_wake_us = ' build/model_records/wake.txt || { echo "model wake failed"; exit 1; }
 	@grep -H '' build/model_records/*.txt | grep ' = '
 

@@ -147,8 +147,8 @@ at 1.7 V. Ra plus the inductor's loss was set to the real part of the port
 impedance read at the carrier, and w La to minus its imaginary part, and the
 pair was iterated until it moved by under 1%. The first reading, with the
 antenna matched earlier to the schematic port (880 ohm, 341 nH), was
-539 - j1652 ohm with |G| 0.336. Two steps gave ra 502 ohm and la 283.2 nH,
-where the port reads 556 - j1628 ohm (Rp 5.32 kohm, Cp 0.096 pF), |G| 0.0001,
+539 - j1652 ohm with abs(G) 0.336. Two steps gave ra 502 ohm and la 283.2 nH,
+where the port reads 556 - j1628 ohm (Rp 5.32 kohm, Cp 0.096 pF), abs(G) 0.0001,
 143 uW delivered and 54.4% conversion efficiency (a scratch deck run through
 `signoff sim` at tt). The antenna is now fixed. Records made before this
 name the antenna they used.
@@ -559,6 +559,16 @@ mirror, and with rx low it drew 1.98 uA from vreg at tt (hyst bench, vreg
 held) against 0.85 uA now. The drift at ss_cold and 5 uA, 8.1 mV in that run,
 reads -0.50 mV in this one.
 
+In the clean-clone CI run of commit aac3fe5 (2026-12-24), with the logic
+co-simulated in every frontend run, all six runs counted no error: the
+logic recovered the delimiter and both data-0 symbols, its tx edges fell
+on their clock edges, and the four backscatter half-symbols read right.
+vreg stayed within 1.3860 to 1.4248 V, vrec peaked at 1.870 to 1.875 V, the
+store drooped 36.0 to 78.4 mV per pulse and drifted -0.47 to 1.72 mV between
+the data-0 symbols, and vdref sat 42.6 to 92.1 mV above venv at the end of
+the delimiter. These match the runs of 2cf1b52 above within 1.4 mV, so
+driving tx from the logic moved neither rail.
+
 Wake from an empty store
 ------------------------
 
@@ -778,6 +788,68 @@ It made 406 checks with no failure and found no unknown output, and it
 caught each slip tried on copies of rtl/ (tx without reset, framing kept
 through reset, the data-1 threshold at 26 clocks, a second reply_start
 honoured, the planted mid-symbol inversion on data-1).
+
+Logic in the frontend bench
+---------------------------
+
+The frontend bench runs tag_logic in Icarus through d_cosim. Clock, reset
+and reply_start come from sources with 2 ns edges through an adc_bridge at
+half of vreg, rx from the comparator through the same threshold, and tx
+leaves through a dac_bridge at the corner's vreg and 5 kohm. measure/frame.py
+places the clock so that the reply's first edge falls on the frame's tx
+start, and measure/frontend.py counts every symbol lost, added or wrong and
+every tx edge more than 20 ns from its clock edge as an error, beside the
+backscatter states read from the port.
+
+- ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present,
+  which nearly doubled the run (3 us took 364 CPU-s instead of 208). The
+  deck sets it back to 7, because the logic's events set their own
+  breakpoints.
+- The first co-simulated run at tt stopped at the reply's last tx fall
+  (31.127 us) with "Timestep too small" in the modulator's varactors, after
+  d_cosim warned that XSPICE time was behind. The logic's clock now leads the
+  supply current's pulses by 10 ns, and the source-driven reply sits in a
+  subcircuit that this deck does not place, so it adds no breakpoints. With
+  both changes the run passes at every corner. They were made together, so
+  which one mended it is not known.
+- Side by side at tt and 5 uA on a loaded machine, the co-simulated run took
+  23.6 CPU-minutes against 21.1 for the frame driven from a source
+  (bench frontend_source in records/records.toml), with the same number of
+  timepoints (626,457 against 625,598). ngspice calls d_cosim after every
+  accepted step.
+
+.. list-table:: frontend with the logic, 5 uA, `signoff sim` on a scratch configuration holding the same deck, before CI
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - vreg
+     - vrec highest
+     - Symbols recovered (end time, code)
+   * - tt
+     - 0
+     - 1.3872 to 1.4212 V
+     - 1.8709 V
+     - 16.66 us (1), 22.91 us (2), 29.16 us (2)
+   * - ss_cold
+     - 0
+     - 1.3873 to 1.4188 V
+     - 1.8717 V
+     - 16.66 us (1), 23.31 us (2), 29.56 us (2)
+   * - ff_hot
+     - 0
+     - 1.3911 to 1.4248 V
+     - 1.8701 V
+     - 16.66 us (1), 22.91 us (2), 29.16 us (2)
+
+The logic's flow (flow/run.tcl, bench logic_flow) runs the stock ORFS flow
+on sky130hd up to its final report and reads the slack with one corner's
+Liberty loaded at a time, with the 5% derate in the SDC. It read 8.668 and
+9.752 ns of setup slack and 0.288 and 0.095 ns of hold slack at the slow and
+fast corners, with no routing violation, over 325 instances. The setup
+figure is set by the 10 ns bound on rx in the SDC; register paths have about
+304 ns of slack. The flow took 212 s of wall time and 4.7 CPU-minutes with
+two cores under signoff.
 
 Planted faults
 --------------

@@ -1,6 +1,6 @@
-"""Draw the datasheet's curves from recorded runs and print its sensitivity table.
+"""Draw the datasheet's curves (doc/*.png) from recorded runs and print the sensitivity at each corner.
 
-Run by `make datasheet`, which makes the runs first. Each curve names the folder it came from.
+Run by `make datasheet`, which makes any missing run first.
 """
 
 import glob
@@ -18,6 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TARGET_V = 1.6
 LOAD = 10e-6
+TRANSISTOR_WAKE_US = 48.4    # make wake at tt, design notes (Wake from an empty store)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -187,20 +188,19 @@ def plot_frame(folder, path):
 
 # WAKE
 
-def plot_wake(folder, path):
-    run = only_run(folder, "wake")
-    wake = table(os.path.join(run, "wake.txt"), "time")
-    ready = figures(run).get("t_wake_us")
-    if ready is None:
-        raise RecordError(f"{run}: no t_wake_us")
+def plot_wake(path_trace, path, transistor_us):
+    """The model's wake at tt, with the transistors' wake time from make wake marked."""
+    wake = table(path_trace, "time")
     fig, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(wake["time"] * 1e6, wake["vrec"], label="vrec")
-    axis.plot(wake["time"] * 1e6, wake["vreg"], label="vreg")
-    axis.axvline(ready, color="grey", linestyle="--", linewidth=0.8)
+    axis.plot(wake["time"] * 1e6, wake["vrec"], label="vrec, model")
+    axis.plot(wake["time"] * 1e6, wake["vreg"], label="vreg, model")
+    axis.axvline(transistor_us, color="grey", linestyle="--", linewidth=0.8,
+                 label=f"vreg in range on transistors, {transistor_us:g} us")
+    axis.axhspan(1.35, 1.45, color="grey", alpha=0.15)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title(f"tt, -8 dBm, 1 uA: vreg in range from {ready:.1f} us", fontsize=9)
-    axis.legend(fontsize=8)
+    axis.set_title("tt, -8 dBm, 1 uA on vreg, from an empty store", fontsize=9)
+    axis.legend(fontsize=8, loc="lower right")
     finish(fig, (axis,), path)
 
 
@@ -209,7 +209,8 @@ def main(records, out):
     plot_sweep(points, os.path.join(out, "rect_power.png"))
     plot_loop(os.path.join(records, "ldo_loop"), os.path.join(out, "ldo_loop.png"))
     plot_frame(os.path.join(records, "frame"), os.path.join(out, "frame.png"))
-    plot_wake(os.path.join(records, "wake"), os.path.join(out, "wake.png"))
+    plot_wake(os.path.join("build", "model_records", "wake_trace.txt"), os.path.join(out, "wake.png"),
+              TRANSISTOR_WAKE_US)
     print("corner    sensitivity, 1.6 V into 10 uA")
     for corner in CORNERS:
         print(f"{corner:9} {sensitivity(points[corner])[0]}")

@@ -27,6 +27,21 @@ module model_point #(
   initial t_wake = 0.0;
   always #(1.0) if (vreg < 1.35 || vreg > 1.45) t_wake = $realtime;
 
+  // TRACE
+  // With +trace=FILE, time, vrec and vreg every 100 ns
+  string trace_name;
+  integer trace = 0;
+  initial
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace = $fopen(trace_name, "w");
+      if (trace == 0) $fatal(1, "model_point: cannot write %s", trace_name);
+      $fdisplay(trace, "time vrec vreg");
+      forever begin
+        $fdisplay(trace, "%.4e %.6f %.6f", $realtime * 1e-9, vrec, vreg);
+        #(100.0);
+      end
+    end
+
   initial begin
     #(STOP_US * 1000.0 - 20000.0);
     vrec_before = vrec;

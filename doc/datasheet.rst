@@ -1,0 +1,411 @@
+revtag datasheet
+================
+
+revtag is the analog front end of a passive UHF RFID tag for ISO 18000-6
+readers (860 to 960 MHz) in SKY130. From the carrier at the antenna port it
+makes a regulated 1.4 V rail for the tag's logic, recovers the reader's PIE
+data as a logic level, and answers by switching the port's reactance from
+the logic's FM0 stream (PSK backscatter). It needs no battery and no supply
+pin. The design is carried from "Design of a Front-End System for Passive
+RFID Tags" (master's thesis, 2013), sections 3.2 to 3.5.
+
+::
+
+   antenna   rfp -+- rectifier -- vrec -+- limiter <- vref
+             rfn -+                     +- store 500 pF
+                  |                     +- bias
+                  |                     +- ldo -------- vreg (100 pF) --> logic
+                  +- envdet -- comp (on vreg) --------- rx -----------> logic
+                  +- modulator (varactors) <----------- tx <----------- logic
+
+The rectifier core is drawn and extracted. Every other block is simulated
+from its schematic with estimated wire loads. The tag's logic (rtl/) is
+synthesised and routed on sky130_fd_sc_hd and runs from vreg.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfp, rfn
+     - RF
+     - Antenna port, balanced. The antenna presents about 502 ohm with a
+       283.2 nH matching inductor (Q 30) at 915 MHz.
+   * - vrec
+     - output
+     - Rectified node on the 500 pF store, held below 1.95 V by the limiter.
+       Not for loads. It is brought out for test.
+   * - vreg
+     - output
+     - Regulated rail for the logic, 1.35 to 1.45 V, 0.5 to 5 uA, 100 pF
+       on chip.
+   * - vref
+     - input
+     - Reference, 0.70 V through about 1 Mohm from a nanowatt reference.
+       It sets both the regulated rail and the limiter's knee.
+   * - tx
+     - input
+     - Reflection state from the logic, on the vreg rail. High selects the
+       accumulated varactor state.
+   * - rx
+     - output
+     - Demodulated reader data on the vreg rail, high while the carrier is
+       up and low during a reader pulse.
+   * - vss
+     - ground
+     - Substrate and ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Carrier
+     - 860 to 960 MHz; figures at 915 MHz
+   * - Available power
+     - -8 dBm for every row of the specification, up to 0 dBm for the limiter
+   * - Rectified node
+     - 1.6 to 1.95 V
+   * - Temperature
+     - 0 to 70 C
+   * - Load on vreg
+     - 0.5 to 5 uA average, 2 pC per edge of a 2.56 MHz clock
+   * - vref
+     - 0.70 V through 1 Mohm
+   * - Reader modulation
+     - PIE at Tari 6.25 us, 3.1 us pulses, 12.5 us delimiter, 90% depth
+   * - Backscatter link
+     - FM0 at 640 kHz from the logic's 2.56 MHz clock
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors
+and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors
+low), and eight crossings between them are recorded in doc/crossings.rst.
+
+Results
+-------
+
+Every figure below comes from the clean-clone CI run of commit aac3fe5
+(signoff's own table, SIGNOFF PASS). "Schematic" means the leaf cells'
+schematic netlists with estimated wire loads, with the rectifier core from
+its extracted layout wherever the bench holds it. "Extracted" marks the
+rectifier rows, whose bench holds the extracted core with envdet and the
+modulator from their schematics. The model row compares the model with
+those transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core
+     - at least 1.6 V
+     - 3.1812 V
+     - ff_hot
+     - extracted
+   * - Rectified output into 10 uA at -11 dBm available, extracted rectifier core
+     - at least 1.6 V
+     - 2.482 V
+     - ff_hot pav_dbm=-11
+     - extracted, stretch row
+   * - Regulated output, lowest over loads of 0.5 to 5 uA
+     - at least 1.35 V
+     - 1.4025 V
+     - ss_cold
+     - schematic
+   * - Regulated output, highest over loads of 0.5 to 5 uA
+     - at most 1.45 V
+     - 1.4089 V
+     - ff_hot
+     - schematic
+   * - Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
+     - at least 1.35 V
+     - 1.3979 V
+     - ss_cold sample 15
+     - schematic
+   * - Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
+     - at most 1.45 V
+     - 1.4176 V
+     - ff_hot sample 5
+     - schematic
+   * - LDO loop phase margin over the load range
+     - at least 45 deg
+     - 86.659 deg
+     - ff_hot iload=0.5u
+     - schematic
+   * - Regulated output through a 3.1 us reader pulse at -8 dBm, lowest
+     - at least 1.35 V
+     - 1.386 V
+     - ss_cold iload=0.5u
+     - schematic
+   * - Regulated output through a 3.1 us reader pulse at -8 dBm, highest
+     - at most 1.45 V
+     - 1.4248 V
+     - ff_hot iload=5u
+     - schematic
+   * - Rectified node at 0 dBm available with the logic unloaded
+     - at most 1.95 V
+     - 1.9094 V
+     - ff_hot
+     - schematic
+   * - Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner
+     - at most 1.95 V
+     - 1.9137 V
+     - ff_hot sample 17
+     - schematic
+   * - Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V
+     - at most 100 us
+     - 82.113 us
+     - ss_cold tramp=1u
+     - schematic
+   * - Front-end quiescent current, logic unloaded, no data
+     - at most 2 uA
+     - 1.6483 uA
+     - tt
+     - schematic
+   * - Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples
+     - at least 20, at most 80 mV
+     - 38.398 mV
+     - ss_cold sample 16
+     - schematic
+   * - Reflection coefficient difference between data states at -8 dBm, abs(G1 - G2)
+     - at least 0.2
+     - 0.33906
+     - ss_cold
+     - schematic
+   * - Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical
+     - at most 0 count
+     - 0 count
+     - tt iload=5u
+     - schematic
+   * - Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm
+     - at most 0 count
+     - 0 count
+     - tt iload=5u
+     - schematic
+   * - Rectified output of the model against the transistors at -8 dBm, into 10 uA
+     - at most 60 mV
+     - 3.566 mV
+     - ff_hot
+     - model against schematic
+   * - Self-checking logic bench around the model, failed checks
+     - at most 0 count
+     - 0 count
+     - tt
+     - RTL and model in Icarus
+   * - Reset test in Icarus, outputs unknown after reset
+     - at most 0 count
+     - 0 count
+     - tt
+     - RTL and model in Icarus
+   * - Setup slack of the routed logic at the slow corner
+     - at least 0 ns
+     - 8.6684 ns
+     - tt
+     - routed logic (OpenROAD)
+   * - Hold slack of the routed logic at the slow corner
+     - at least 0 ns
+     - 0.2875 ns
+     - tt
+     - routed logic (OpenROAD)
+   * - Setup slack of the routed logic at the fast corner
+     - at least 0 ns
+     - 9.7519 ns
+     - tt
+     - routed logic (OpenROAD)
+   * - Hold slack of the routed logic at the fast corner
+     - at least 0 ns
+     - 0.0947 ns
+     - tt
+     - routed logic (OpenROAD)
+   * - Routing violations of the logic after detailed routing
+     - at most 0 count
+     - 0 count
+     - tt
+     - routed logic (OpenROAD)
+   * - Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner
+     - at least 1.65 V
+     - 1.8877 V
+     - ss_cold sample 8
+     - schematic
+   * - Limiter loop phase margin at 100 and 300 uA of shunt current
+     - at least 45 deg
+     - 48.875 deg
+     - ss_cold ishunt=300u
+     - schematic
+   * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest
+     - at least 1.35 V
+     - 1.4029 V
+     - ss_cold
+     - schematic
+   * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest
+     - at most 1.45 V
+     - 1.411 V
+     - ff_hot
+     - schematic
+   * - Rectified node through the reader frame at -8 dBm, highest
+     - at most 1.95 V
+     - 1.8753 V
+     - ss_cold iload=0.5u
+     - schematic
+   * - Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V
+     - at most 200 us
+     - 94.501 us
+     - ss_cold restart=1 tramp=1u
+     - schematic
+   * - Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states
+     - at most 1.95 V
+     - 1.9453 V
+     - ff_hot
+     - schematic
+   * - Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples
+     - at least 20, at most 80 mV
+     - 37.346 mV
+     - ff_hot sample 16
+     - schematic
+
+Curves
+------
+
+Rectifier against available power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: rect_power.png
+
+vrec into 10 uA and the conversion efficiency (DC power out over the RF
+power delivered to the port, at the held level nearest 10 uA) on the
+extracted core, with envdet and the modulator (tx low) on the port
+(`make sensitivity`). The crosses mark the sensitivity, the lowest available
+power that gives 1.6 V into 10 uA:
+
+.. list-table:: Sensitivity, `make sensitivity` (coarse sweep at every corner, quarter steps near the edge as listed in the design notes)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest available power for 1.6 V into 10 uA
+   * - tt
+     - -14.26 dBm
+   * - ss_cold
+     - below -13.25 dBm (2.027 V there), not measured further: the runs below
+       it did not settle within the bench's windows
+   * - ff_hot
+     - -14.28 dBm
+
+Regulator loop
+~~~~~~~~~~~~~~
+
+.. image:: ldo_loop.png
+
+Loop gain of the regulator at tt and three loads, read from the closed-loop
+response of vref to the divider tap (bench ldo_loop,
+`signoff sim signoff/revtag.toml ldo_loop --corner tt`). At 5 uA the phase
+stays above -180 degrees, so that load has no gain margin to read.
+
+Reader frame
+~~~~~~~~~~~~
+
+.. image:: frame.png
+
+The whole front end with its logic at tt and -8 dBm with 5 uA on vreg
+(bench frontend, in the clean-clone CI run of commit aac3fe5): the
+delimiter, two data-0 symbols and the logic's FM0 reply (1, 0). The logic
+recovered the delimiter and both data-0 symbols. vreg carries the 2.56 MHz
+clock's 2 pC steps, and vrec droops through each reader pulse and recovers
+within the next symbol.
+
+Wake from an empty store
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: wake.png
+
+The model from an empty store at tt and -8 dBm with 1 uA on vreg
+(`make model_records`). The dashed line marks where vreg entered its window
+and stayed there on transistors, 48.4 us, in the whole front end's own run
+(`make wake`, bench wake at tt). The model is 17% slower there, 56.5 us.
+
+Rectifier core
+~~~~~~~~~~~~~~
+
+.. image:: rectifier_layout.png
+
+32.0 um by 47.3 um, drawn by layout/rectifier.tcl.
+
+Noise
+-----
+
+The regulated rail's noise is an estimate from .noise at the operating
+point of the ldo_loop bench (bias cell and regulator at tt, the bench's
+1 Mohm reference resistor included), not a noise simulation of the clocked
+circuit, which ngspice cannot make.
+
+.. list-table:: vreg output noise, ldo_loop at tt (`signoff sim signoff/revtag.toml ldo_loop --corner tt`)
+   :header-rows: 1
+
+   * - Load
+     - Density at 1 kHz
+     - Density at 100 kHz
+     - Integrated, 10 Hz to 10 MHz
+   * - 0.5 uA
+     - 748 nV/rtHz
+     - 226 nV/rtHz
+     - 145 uV rms
+   * - 1.5 uA
+     - 748 nV/rtHz
+     - 366 nV/rtHz
+     - 165 uV rms
+   * - 5 uA
+     - 747 nV/rtHz
+     - 293 nV/rtHz
+     - 214 uV rms
+
+The reference resistor alone gives 129 nV/rtHz at the OTA's input, or about
+257 nV/rtHz at vreg through the divider's gain of 2.
+
+Changes from the published design
+---------------------------------
+
+- The published front end runs from a 2.6 V rectified node, because its
+  process had thresholds of 0.7 and 0.9 V. SKY130's 1.8 V devices allow
+  1.95 V across any two terminals, so the limiter clamps vrec near 1.9 V and
+  every device of the port (rectifier switches, envdet, modulator) is held
+  within 1.95 V with the carrier at 0 dBm on top.
+- The rectifier's switches are nfet_01v8_lvt and pfet_01v8_lvt, because the
+  lower threshold lets a switch conduct on a smaller part of the carrier's
+  swing, and that sets the sensitivity.
+- Three cross-coupled differential stages, where 3.18 V into 10 uA at
+  -8 dBm (extracted, ff_hot) leaves room for the extracted port's loss and
+  for the sensitivity edge.
+- The store is 500 pF, so that 7 uA drawn through a 3.1 us reader pulse
+  droops vrec by about 43 mV.
+- The regulator's divider is two strings of one poly resistor
+  (res_high_po, 15 Mohm), because a divider of diode-connected PMOS moves its
+  ratio with threshold and temperature, and the regulated window is only
+  plus or minus 50 mV.
+- The regulator keeps a two-stage error amplifier with one compensation
+  capacitor (10 pF) from vreg into the source of the OTA's cascode, that is,
+  Miller compensation through a current buffer in place of the published
+  direct plus indirect Miller compensation. A capacitor onto the pass gate
+  pinned the gate to vreg, so vreg followed the store down through a reader
+  pulse (1.3455 V at tt). Through the cascode the gate follows vrec instead.
+- The limiter compares 0.39 of vrec with vref in an nfet pair and drives a
+  100 um shunt through a 1:100 diode mirror. The published limiter senses
+  vrec with a device stack. A stack's knee moved with threshold and
+  temperature, and a PTAT-compensated stack spread from 1.70 to 2.13 V over
+  mismatch, against a 1.6 to 1.95 V window. The knee now rests on vref and
+  a resistor ratio, so it moves 2.5 V per volt of vref.
+- The modulator is four cap_var_lvt accumulation varactors in series across
+  the port between two MIMs, so that each sees a quarter of the carrier.
+  Their gates sit at vrec/2 and their wells are switched between vrec and 0
+  by an inverter on vrec, so no terminal pair exceeds 1.95 V at 0 dBm and
+  the switching charge comes from the store.
+- The bench antenna is 502 ohm with 283.2 nH (Q 30), matched at tt to the
+  extracted port (rectifier, envdet and modulator with tx low).

@@ -22,15 +22,18 @@ thesis, 2013), sections 3.2 to 3.5.
 ## Results
 
 The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
-on a clean clone of commit 2cf1b52 on 2026-12-23 (SIGNOFF OPEN for
-revtag.toml, SIGNOFF PASS for rectifier.toml), with every analog block as
+on a clean clone of commit aac3fe5 on 2026-12-24, which ended SIGNOFF PASS
+for both revtag.toml and rectifier.toml, with every analog block as
 transistors. The rectifier core is simulated from its extracted layout
-(capacitance only) in every bench that holds it (rect, and every
+(capacitance only) in every bench that holds it (rect, model, and every
 whole-circuit bench); every other cell is simulated from its schematic
 netlist with estimated wire loads, which is why signoff marks the rows 'on
-the schematic'. There is no model yet, so no figure comes from the model.
-Rows that are not met stand in signoff/pending with their reasons. The rows
-after the logic's are the project's own, in signoff/revtag.toml.
+the schematic'. The model row compares the model (model/revtag.sv) with
+those transistors; the logic rows come from Icarus and the routed logic.
+The rows after the routing row are the project's own, in
+signoff/revtag.toml. signoff/pending lists what is still open: two records
+made outside CI that miss (a crossing of stress_max and the delimiter at
+0 dBm) and the long command frame, whose run had not finished.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,8 +44,8 @@ after the logic's are the project's own, in signoff/revtag.toml.
 | Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3979 | V | ss_cold sample 15 | 1.3979 | 1.4166 | met on the schematic |
 | Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4176 | V | ff_hot sample 5 | 1.3981 | 1.4176 | met on the schematic |
 | LDO loop phase margin over the load range | at least 45 | 86.659 | deg | ff_hot iload=0.5u | 86.659 | 94.418 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3861 | V | ss_cold iload=0.5u | 1.3861 | 1.3952 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4249 | V | ff_hot iload=5u | 1.415 | 1.4249 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.386 | V | ss_cold iload=0.5u | 1.386 | 1.3952 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4248 | V | ff_hot iload=5u | 1.415 | 1.4248 | met on the schematic |
 | Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9094 | V | ff_hot | 1.908 | 1.9094 | met on the schematic |
 | Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9137 | V | ff_hot sample 17 | 1.8877 | 1.9137 | met on the schematic |
 | Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 82.113 | us | ss_cold tramp=1u | 1.09 | 82.113 | met on the schematic |
@@ -51,39 +54,43 @@ after the logic's are the project's own, in signoff/revtag.toml.
 | Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33906 |  | ss_cold | 0.33906 | 0.35382 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
-| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 |  | mV |  |  |  | not measured |
-| Self-checking logic bench around the model, failed checks | at most 0 |  | count |  |  |  | not measured |
-| Reset test in Icarus, outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
-| Setup slack of the routed logic at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack of the routed logic at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic after detailed routing | at most 0 |  | count |  |  |  | not measured |
+| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 | 3.566 | mV | ff_hot | 1.041 | 3.566 | met on the schematic |
+| Self-checking logic bench around the model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Setup slack of the routed logic at the slow corner | at least 0 | 8.6684 | ns | tt | 8.6684 | 8.6684 | met |
+| Hold slack of the routed logic at the slow corner | at least 0 | 0.2875 | ns | tt | 0.2875 | 0.2875 | met |
+| Setup slack of the routed logic at the fast corner | at least 0 | 9.7519 | ns | tt | 9.7519 | 9.7519 | met |
+| Hold slack of the routed logic at the fast corner | at least 0 | 0.0947 | ns | tt | 0.0947 | 0.0947 | met |
+| Routing violations of the logic after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner | at least 1.65 | 1.8877 | V | ss_cold sample 8 | 1.8877 | 1.9137 | met on the schematic |
 | Limiter loop phase margin at 100 and 300 uA of shunt current | at least 45 | 48.875 | deg | ss_cold ishunt=300u | 48.875 | 67.864 | met on the schematic |
 | Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4029 | V | ss_cold | 1.4029 | 1.4087 | met on the schematic |
 | Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.411 | V | ff_hot | 1.4051 | 1.411 | met on the schematic |
-| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8753 | V | ss_cold iload=0.5u | 1.87 | 1.8753 | met on the schematic |
+| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8753 | V | ss_cold iload=0.5u | 1.8701 | 1.8753 | met on the schematic |
 | Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 94.501 | us | ss_cold restart=1 tramp=1u | 59.589 | 94.501 | met on the schematic |
 | Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9453 | V | ff_hot | 1.7013 | 1.9453 | met on the schematic |
 | Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples | at least 20, at most 80 | 37.346 | mV | ff_hot sample 16 | 37.346 | 52.688 | met on the schematic |
 
-- The whole front end recovers the delimiter and both data-0 pulses and
-  returns all four backscatter half-symbols correctly at tt, ss_cold and
-  ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs). At the end of
-  the delimiter vdref sits 43.0 to 92.1 mV above venv, the store droops 36 to
-  80 mV per reader pulse, and its drift between the two data-0 symbols is
-  -0.5 to 1.7 mV.
-- That CI run took 20.1 minutes of wall time on 8 cores and 137.7
-  CPU-minutes (user and system, from `/usr/bin/time` around `.ci/run`; CI
-  prints its own with `times`). One frontend run (31.2 us of carrier, one
-  ngspice thread) took 10.8 to 11.3 minutes in it (from its run folder's
-  file times), and the six took 66.9. On a 2-core machine CI would take
-  about 69 of its 120 minutes.
+- The whole front end, with its logic co-simulated, recovers the delimiter
+  and both data-0 symbols and returns the FM0 reply correctly at tt,
+  ss_cold and ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs).
+  At the end of the delimiter vdref sits 42.6 to 92.1 mV above venv, the
+  store droops 36 to 78 mV per reader pulse, and its drift between the two
+  data-0 symbols is -0.5 to 1.7 mV.
+- That CI run took 49.6 minutes of wall time on 8 cores and 336.1
+  CPU-minutes (user and system, from `/usr/bin/time` around `.ci/run`),
+  against 20.1 minutes and 137.7 CPU-minutes for commit 2cf1b52 on the
+  machine of that day. This machine ran slower: the same source-driven
+  frontend run took 21.1 CPU-minutes here against 10.8 to 11.3 there, and
+  each of the six co-simulated frontend runs took about 27 CPU-minutes in
+  this CI run. One make long_frame run on one thread ran beside it. The
+  budget of 150 CPU-minutes could not be judged on this machine, and it was
+  not judged on the faster one.
 - signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
   decks, an LVS match, rect_vout on the extracted netlist, and a planted
   layout fault that LVS refuses. revtag.toml plants a divider slip that
-  ldo_vout_min catches.
+  ldo_vout_min catches, a limiter slip that iq catches and that moves the
+  model's knee and quiescent load, and an FM0 slip that logic_bench catches.
 
 ## Blocks
 
@@ -239,7 +246,12 @@ bias and the regulator from bench/seed.inc.
 | Bench | What it runs | Figures |
 |---|---|---|
 | rect | extracted rectifier, envdet and modulator (tx low) with vrec held at fixed levels | vout at 10 uA, i_1v6_ua, port impedance |
-| frontend | revtag through 2 us of CW, a 12.5 us delimiter, 2 data-0 PIE symbols and 4 FM0 half-symbols, clocked load on vreg | errors, vreg_min, vreg_max, vrec_max, vrec_droop_mv, vrec_drift_mv, delim_margin_mv |
+| frontend | revtag with tag_logic in Icarus through d_cosim, through 2 us of CW, a 12.5 us delimiter, 2 data-0 PIE symbols and the logic's FM0 reply (1, 0), clocked load on vreg | errors, symbols_recovered, symbols_lost, symbols_added, symbols_wrong, tx_edges_wrong, vreg_min, vreg_max, vrec_max, vrec_droop_mv, vrec_drift_mv, delim_margin_mv |
+| frontend_source (records) | the frontend frame with tx from a source and rx decoded in Python | errors, vreg_min, vreg_max, vrec_max |
+| long_frame (records) | the frontend deck with a delimiter and 16 data-0 symbols, at ss_cold | errors and the frontend's other figures |
+| model | extracted rectifier, envdet and modulator with vrec held, limiter, top cell, bias and ldo, comp (hyst), the model in Icarus, and the whole front end at the compared point | vrec_error_mv and the model's parameters |
+| logic_bench | tag_logic around the model in Icarus: reader commands, replies read back from the reflection coefficient, resets; Verilator lint of rtl/ | failures, unknowns |
+| logic_flow | tag_logic through the stock OpenROAD flow (sky130hd), timed at ss_n40C_1v35 and ff_n40C_1v56 with a 5% derate | setup and hold slack at each corner, route_violations |
 | gamma | revtag, tx low then tx high | dgamma |
 | stress | revtag at 0 dBm, vrec held at the corner's supply, tx low and high | largest terminal-pair voltage of the modulator's, rectifier's and envdet's devices |
 | clamp | revtag at 0 dBm from an empty store, then from the biased state | vrec_max |
