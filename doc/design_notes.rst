@@ -569,6 +569,18 @@ the data-0 symbols, and vdref sat 42.6 to 92.1 mV above venv at the end of
 the delimiter. These match the runs of 2cf1b52 above within 1.4 mV, so
 driving tx from the logic moved neither rail.
 
+Long command frame
+------------------
+
+`make long_frame` runs the frontend deck, with its logic, through a frame of
+a 12.5 us delimiter and 16 data-0 symbols (118.7 us) at ss_cold with 5 uA on
+vreg (records/long_frame.toml). Its first run met: the logic recovered all
+17 symbols with no error, the reply read right, vreg stayed within 1.3873 to
+1.4188 V, vrec peaked at 1.874 V, the store drooped at most 59.4 mV per pulse
+and drifted 0.004 mV between the last two symbols, so the store does not
+walk down over a long command. The run took 101.6 CPU-minutes and 113.5
+minutes of wall time on one thread, beside a CI run on the same machine.
+
 Wake from an empty store
 ------------------------
 

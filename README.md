@@ -32,8 +32,8 @@ the schematic'. The model row compares the model (model/revtag.sv) with
 those transistors; the logic rows come from Icarus and the routed logic.
 The rows after the routing row are the project's own, in
 signoff/revtag.toml. signoff/pending lists what is still open: two records
-made outside CI that miss (a crossing of stress_max and the delimiter at
-0 dBm) and the long command frame, whose run had not finished.
+made outside CI that miss, a crossing of stress_max and the delimiter at
+0 dBm.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make logic` | Verilator lint of rtl/ and the logic testbench around the model, into build/logic/ | |
 | `make flow` | the logic through the stock OpenROAD flow, into build/flow/ | |
 | `make frame_source` | the whole front end through the reader frame with tx from a source and rx decoded in Python, at tt | |
-| `make long_frame` | the whole front end with its logic through a delimiter and 16 data-0 symbols at ss_cold (about an hour on one thread) | doc/design_notes.rst |
+| `make long_frame` | the whole front end with its logic through a delimiter and 16 data-0 symbols at ss_cold (about 100 CPU-minutes on one thread) | doc/design_notes.rst |
 | `make sensitivity` | rect on the extracted core from -17 to -7 dBm at each corner, finer near 1.6 V (about 2.5 CPU-hours; J sets the cores) | doc/design_notes.rst, doc/datasheet.rst |
 | `make datasheet` | the datasheet's curves from the recorded runs in build/records, making any that is missing | doc/*.png |
 
