@@ -14,7 +14,6 @@ BLF = 640e3
 FM0_LEVELS = (1, 1, 0, 1)               # data 1, 0 from a high start
 DATA_START = LEAD_IN + DELIMITER
 REPLY_GAP = 1.0e-6       # from the end of the last data symbol to the reply's first edge
-TX_START = DATA_START + SYMBOLS * TARI + REPLY_GAP
 TX_EDGE = 5e-9
 CLOCK_HZ = 2.56e6
 CLOCK_EDGE = 2e-9
@@ -23,7 +22,6 @@ RESET_RELEASE = 1.0e-6   # rst_n rises at the first falling clock edge after thi
 DELIMITER_SYMBOL = 1     # the logic's codes
 DATA0_SYMBOL = 2
 SETTLE = 0.45e-6         # backscatter window starts this long after each tx edge
-STOP = TX_START + len(FM0_LEVELS) / (2 * BLF) + 0.1e-6
 CARRIER_HZ = 915e6
 
 
@@ -33,6 +31,9 @@ def configure(symbols):
     SYMBOLS = symbols
     TX_START = DATA_START + SYMBOLS * TARI + REPLY_GAP
     STOP = TX_START + len(FM0_LEVELS) / (2 * BLF) + 0.1e-6
+
+
+configure(SYMBOLS)
 
 
 def data_pulses():
