@@ -25,15 +25,15 @@ demod: envelope detector and comparator from the antenna through a delimiter and
 * RF PORT
 xrect rfp rfn vrec 0 rectifier
 xenv rfp rfn venv vdref 0 envdet
-xmod rfp rfn tx ibias_mod vrec vreg 0 modulator
+xmod rfp rfn tx vrec 0 modulator
 
 * DEMODULATOR
-xbias vrec 0 ibias_ldo ibias_comp ibias_mod bias
+xbias vrec 0 ibias_ldo ibias_comp bias
 xcomp venv vdref ibias_comp rx vreg 0 comp
 
 * SUPPLIES
 * The store and the regulated rail are held, so the run shows the demodulator alone.
-* The bias outputs that feed the LDO and the limiter end on their mirrors' gate level.
+* The bias output that feeds the LDO ends on its mirror's gate level.
 vstore vrec 0 {vdd}
 vregulated vreg 0 {vreg}
 vldo_mirror ibias_ldo 0 0.6

@@ -3,12 +3,11 @@ hyst: comparator trip points, offset and delay, biased from the bias cell
 .param vcm=0.26 span=0.1 overdrive=50m
 
 * SUPPLIES AND BIAS
-* The bias cell runs from the held store. Its other outputs end on their mirrors' gate level.
+* The bias cell runs from the held store. Its LDO output ends on its mirror's gate level.
 vstore vrec 0 {vdd}
 vsupply vreg 0 {vreg}
-xbias vrec 0 ibias_ldo ibias ibias_mod bias
+xbias vrec 0 ibias_ldo ibias bias
 vldo_mirror ibias_ldo 0 0.6
-vmod_mirror ibias_mod 0 0.6
 .nodeset v(xbias.nd)=0.47 v(xbias.nk)=1.4
 
 * INPUTS

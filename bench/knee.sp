@@ -4,12 +4,11 @@ knee: rectified node held by the limiter at 300 uA, with the bias cell on the sa
 vref_source vref_drive 0 0.7
 rref vref_drive vref 1meg
 xlim vrec vref 0 limiter
-xbias vrec 0 ibias_ldo ibias_comp ibias_mod bias
+xbias vrec 0 ibias_ldo ibias_comp bias
 
 * BIAS LOADS
 xldo_load ibias_ldo ibias_ldo 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 xcomp_load ibias_comp ibias_comp vrec vrec sky130_fd_pr__pfet_01v8 W=1 L=4
-xmod_load ibias_mod ibias_mod vrec vrec sky130_fd_pr__pfet_01v8 W=1 L=4
 
 * RECTIFIED CURRENT
 * The store is cut to 100 pF so that the node settles within the run.

@@ -7,9 +7,8 @@ vref_source vref_source 0 0.70 ac 1
 rref vref_source vref 1meg
 
 * BIAS WITH ITS NEXT-STAGE LOADS
-xbias vrec 0 ibias_ldo ibias_comp ibias_mod bias
+xbias vrec 0 ibias_ldo ibias_comp bias
 xcomp_load ibias_comp ibias_comp vreg vreg sky130_fd_pr__pfet_01v8 W=1 L=4
-xmod_load ibias_mod ibias_mod vrec vrec sky130_fd_pr__pfet_01v8 W=1 L=4
 
 * REGULATOR
 xldo vrec vref ibias_ldo vreg 0 ldo
@@ -23,7 +22,7 @@ iload vreg 0 {iload}
 * the seeds and gmin or source stepping can then land on a false point of the divider, so the
 * operating point is tried with source and then gmin stepping, first as it stands and then afresh.
 .nodeset v(xbias.nd)=0.47 v(xbias.nk)={vdd-0.39} v(xbias.ns)=0.073 v(xbias.start)=0
-.nodeset v(ibias_ldo)=0.80 v(ibias_comp)=0.37 v(ibias_mod)={vdd-1.01}
+.nodeset v(ibias_ldo)=0.80 v(ibias_comp)=0.37
 .nodeset v(vreg)=1.4 v(xldo.fb)=0.70
 .nodeset v(xldo.tail)=0.24 v(xldo.nb)=0.40 v(xldo.fold)=0.40 v(xldo.fold2)=0.40
 .nodeset v(xldo.mirror)={vdd-0.95} v(xldo.gate)={vdd-0.83} v(xldo.gate_rc)={vdd}

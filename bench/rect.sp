@@ -9,15 +9,13 @@ rect: rectified output into 10 uA from the loaded RF port
 * LOADED PORT
 xrect rfp rfn vrec 0 rectifier
 xenv rfp rfn venv vdref 0 envdet
-xmod rfp rfn tx ibias_mod vmod vreg 0 modulator
+xmod rfp rfn tx vmod 0 modulator
 
 * MODULATOR SUPPLIES, TX LOW
 * The modulator runs from its own source so that vhold carries the rectifier's current alone.
 vmod vmod 0 {vdd}
-vreg vreg 0 {vreg}
 vtx tx_drive 0 0
 rtx tx_drive tx 5k
-ibias_mod ibias_mod 0 75n
 
 * The run starts from these values with no operating point, because the varactor model's
 * cosh overflows in the first Newton steps from zero at ff_hot and ss_cold.

@@ -4,11 +4,11 @@
 * RF PORT
 xrect rfp rfn vrec vss rectifier
 xenv rfp rfn venv vdref vss envdet
-xmod rfp rfn tx ibias_mod vrec vreg vss modulator
+xmod rfp rfn tx vrec vss modulator
 
 * SUPPLY
 xlim vrec vref vss limiter
-xbias vrec vss ibias_ldo ibias_comp ibias_mod bias
+xbias vrec vss ibias_ldo ibias_comp bias
 xldo vrec vref ibias_ldo vreg vss ldo
 
 * DEMODULATOR

@@ -12,15 +12,13 @@ model port: loaded RF port with vrec held, for the model's rectifier, envelope a
 * LOADED PORT
 xrect rfp rfn vrec 0 rectifier
 xenv rfp rfn venv vdref 0 envdet
-xmod rfp rfn tx ibias_mod vmod vreg 0 modulator
+xmod rfp rfn tx vmod 0 modulator
 
 * MODULATOR SUPPLIES
 * The modulator sits on its own source at the clamp level, so vhold carries the rectifier's current alone.
 vmod vmod 0 {vclamp}
-vreg vreg 0 {vreg}
 vtx tx_drive 0 pwl(0 0 600n 0 605n {vreg} 1100n {vreg} 1105n 0)
 rtx tx_drive tx 5k
-ibias_mod ibias_mod 0 75n
 
 * Same start as rect: no operating point, because the varactor model overflows from zero.
 * vdref starts empty, so that its approach to venv gives its time constant and its share of venv.
