@@ -17,6 +17,10 @@ vmod vmod 0 {vdd}
 vtx tx_drive 0 0
 rtx tx_drive tx 5k
 
+* REGULATED RAIL
+* No cell of the port runs from vreg, which is held for its wire load alone.
+vreg vreg 0 {vreg}
+
 * The run starts from these values with no operating point, because the varactor model's
 * cosh overflows in the first Newton steps from zero at ff_hot and ss_cold.
 .ic v(xmod.drive)={vdd} v(xmod.w1)={vdd} v(xmod.w2)={vdd} v(xmod.mid)={vdd/2} v(xmod.g1)={vdd/2} v(xmod.g2)={vdd/2} v(xmod.g3)={vdd/2}

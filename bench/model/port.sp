@@ -20,6 +20,10 @@ vmod vmod 0 {vclamp}
 vtx tx_drive 0 pwl(0 0 600n 0 605n {vreg} 1100n {vreg} 1105n 0)
 rtx tx_drive tx 5k
 
+* REGULATED RAIL
+* No cell of the port runs from vreg, which is held for its wire load alone.
+vreg vreg 0 {vreg}
+
 * Same start as rect: no operating point, because the varactor model overflows from zero.
 * vdref starts empty, so that its approach to venv gives its time constant and its share of venv.
 .ic v(xmod.drive)={vclamp} v(xmod.w1)={vclamp} v(xmod.w2)={vclamp} v(xmod.mid)={vclamp/2}
