@@ -11,7 +11,7 @@ CROSSING_BENCHES := rect stress clamp knee ldo_dc ldo_loop limiter_loop startup 
 J ?=
 JOBS := $(if $(J),-j $(J))
 
-.PHONY: all netlists layout layout_png sim signoff test crossings wake long_frame sensitivity datasheet model model_params model_records logic flow frame_source clean
+.PHONY: all netlists layout layout_png sim signoff test crossings wake long_frame sensitivity datasheet model model_params model_records logic flow frame_source quiescent clean
 
 all: netlists
 
@@ -57,6 +57,11 @@ wake: netlists layout
 	signoff sim records/records.toml wake $(JOBS) --corner tt,ss_cold,ff_hot --out build/wake
 
 # the frontend through a delimiter and 16 data-0 symbols at ss_cold, with the logic
+# the datasheet's quiescent currents, with the store held at 1.8 V (below the limiter's knee) at each corner
+quiescent: netlists layout
+	signoff sim $(CONFIG) iq $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/quiescent
+	signoff sim records/records.toml mod_supply $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/mod_supply
+
 long_frame: netlists layout
 	@mkdir -p build/long_frame
 	python3 -m measure.frame --symbols 16 > build/long_frame/frame.inc
