@@ -1,7 +1,8 @@
 knee: rectified node held by the limiter at 300 uA, with the bias cell on the same node
 .param ishunt = 300u
+.param vref_v = 0.7
 
-vref_source vref_drive 0 0.7
+vref_source vref_drive 0 {vref_v}
 rref vref_drive vref 1meg
 xlim vrec vref 0 limiter
 xbias vrec 0 ibias_ldo ibias_comp ibias_mod bias

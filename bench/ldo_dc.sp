@@ -1,9 +1,10 @@
 ldo_dc: regulated output over the load range, bias and ldo
 .param iload=1.5u
+.param vref_v = 0.7
 
 * SUPPLY AND REFERENCE
 vrec vrec 0 {vdd}
-vref_source vref_source 0 0.70
+vref_source vref_source 0 {vref_v}
 rref vref_source vref 1meg
 
 * BIAS WITH ITS NEXT-STAGE LOADS

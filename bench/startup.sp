@@ -6,6 +6,7 @@ startup: bias and regulator from a vrec ramp, or from a part-charged store on a 
 .param vflat = 1.6
 .param vopen = 2.2
 .param vstore = 0.65
+.param vref_v = 0.7
 
 .include bench/antenna.inc
 .include bench/wires.inc
@@ -13,7 +14,7 @@ startup: bias and regulator from a vrec ramp, or from a part-charged store on a 
 
 xtag rfp rfn vrec vreg vref tx rx 0 revtag
 venvelope env 0 0
-vref_source vref_drive 0 0.7
+vref_source vref_drive 0 {vref_v}
 rref vref_drive vref 1meg
 vtx tx 0 0
 crx rx 0 5f

@@ -10,14 +10,15 @@ T {SHUNT DRIVE} 1060 -320 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -700 0 0 {name=p1 lab=vrec}
 C {iopin.sym} -300 -660 0 0 {name=p2 lab=vref}
 C {iopin.sym} -300 -620 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -600 0 0 {name=R1 model=res_xhigh_po_0p35 spiceprefix=X L=1944 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -600 0 0 {name=R1 model=res_xhigh_po_0p35 spiceprefix=X L=1925 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 40 0 0 {name=R2 model=res_xhigh_po_0p35 spiceprefix=X L=1300 mult=1}
-T {11.1 over 7.4 Mohm: tap = 0.4 vrec,
-so the knee sits near 1.90 V at 300 uA
-on vref 0.70 V; one width, so the
-ratio tracks. xhigh_po: high_po would
-put over 1 pF of poly on the tap and
-undo the MIMs' compensation} -260 -560 0 0 0.25 0.25 {}
+T {11.0 over 7.4 Mohm: tap = 0.403 vrec,
+so the knee sits near 1.89 V at 300 uA
+on vref 0.70 V and under 1.95 V with
+vref 2% high; one width, so the ratio
+tracks. xhigh_po: high_po would put
+over 1 pF of poly on the tap and undo
+the MIMs' compensation} -260 -560 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=vrec}
 C {lab_pin.sym} 0 70 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=vss}
@@ -29,7 +30,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 160 100 0 0 {name=C2 model=cap_mim_m3_1 W=12.5
 T {0.32 pF each: with the pair's
 gate on the tap this leads the
 divider's ratio a little, so a fast
-rise of vrec is seen early, not late} 190 -140 0 0 0.25 0.25 {}
+rise of vrec is seen early, not late} 270 -140 0 0 0.25 0.25 {}
 C {lab_pin.sym} 160 -130 0 0 {name=l16 lab=vrec}
 C {lab_pin.sym} 160 130 0 0 {name=l17 lab=vss}
 N 160 -70 160 0 {lab=tap}
@@ -47,7 +48,7 @@ C {lab_pin.sym} 720 100 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 880 100 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -100 0 1 {name=M4 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 860 -100 0 0 {name=M3 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1}
-T {long mirror for matching} 920 -140 0 0 0.25 0.25 {}
+T {long mirror for matching} 880 -200 0 0 0.25 0.25 {}
 C {lab_pin.sym} 720 -130 0 0 {name=l21 lab=vrec}
 C {lab_pin.sym} 880 -130 0 1 {name=l22 lab=vrec}
 C {lab_pin.sym} 720 -100 0 0 {name=l23 lab=vrec}
@@ -84,7 +85,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 500 0 0 {name=M6 model=nfet_01v8 spiceprefix=
 T {tail 4:1 of the reference,
 about 0.9 uA: it sets the drive
 node's pole above the loop's
-crossover at 300 uA} 840 440 0 0 0.25 0.25 {}
+crossover at 300 uA} 830 360 0 0 0.25 0.25 {}
 C {lab_pin.sym} 560 530 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 560 500 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 800 530 0 0 {name=l32 lab=vss}
@@ -93,7 +94,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -220 0 0 {name=R4 model=res_xhigh_po
 T {2.2 Mohm load in two halves, so
 only half its poly capacitance sits
 on o1: half the tail across it turns
-the drive on, and o1 stays fast} 1130 -230 0 0 0.25 0.25 {}
+the drive on, and o1 stays fast} 1240 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1100 -250 0 0 {name=l34 lab=vrec}
 C {lab_pin.sym} 1080 -220 0 0 {name=l35 lab=vss}
 N 1100 -190 1100 -170 {lab=#net15}
@@ -102,7 +103,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -140 0 0 {name=R5 model=res_xhigh_po
 C {lab_pin.sym} 1080 -140 0 0 {name=l36 lab=vss}
 N 1100 20 1200 20 {lab=o1}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 20 0 0 {name=M7 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
-T {small gate on o1} 1270 -10 0 0 0.25 0.25 {}
+T {small gate on o1} 1250 -70 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1240 -10 0 1 {name=l37 lab=vrec}
 C {lab_pin.sym} 1240 20 0 1 {name=l38 lab=vrec}
 N 1240 50 1240 90 {lab=drive}
@@ -119,7 +120,7 @@ C {lab_pin.sym} 1240 180 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1240 150 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 90 0 0 {name=M9 model=nfet_01v8 spiceprefix=X W=100 L=0.3 nf=20 mult=1}
 T {shunt: 300 uA at 0 dBm
-in moderate inversion} 1420 60 0 0 0.25 0.25 {}
+in moderate inversion} 1340 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1380 60 0 1 {name=l41 lab=vrec}
 C {lab_pin.sym} 1380 120 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1380 90 0 1 {name=l43 lab=vss}
