@@ -4,20 +4,22 @@ demod: envelope detector and comparator from the antenna through a delimiter and
 .param pav = {1e-3*pwr(10,pav_dbm/10)}
 
 * FRAME
-* CW from empty envelope nodes, then a delimiter, three data-0 symbols and a CW tail in
-* which vdref settles. Times are the 50% points of the carrier's envelope.
-.param lead_in = 5u delimiter = 12.5u tari = 6.25u pulse = 3.1u edge = 0.5u depth = 0.9
+* CW, a delimiter, three data-0 symbols and a CW tail. Times are the 50% points of the
+* carrier's envelope.
+.param lead_in = 2u delimiter = 12.5u tari = 6.25u pulse = 3.1u edge = 0.5u depth = 0.9
 .param delimiter_end = {lead_in + delimiter}
 .param first_pulse = {delimiter_end + tari - pulse}
-.param tail = 7u
+.param tail = 3u
 .param stop = {delimiter_end + 3*tari + tail}
 .param low = {1 - depth}
+.param depth_used = {depth}
 .csparam lead_in = {lead_in}
 .csparam delimiter_end = {delimiter_end}
 .csparam first_pulse = {first_pulse}
 .csparam tari = {tari}
 .csparam edge = {edge}
 .csparam stop = {stop}
+.csparam vreg = {vreg}
 
 .include bench/antenna.inc
 .include bench/wires.inc
@@ -53,18 +55,88 @@ venvelope env 0 pwl(0 1 {lead_in - edge/2} 1 {lead_in + edge/2} {low}
 + {first_pulse + 2*tari - edge/2} 1 {first_pulse + 2*tari + edge/2} {low} {first_pulse + 2*tari + pulse - edge/2} {low} {first_pulse + 2*tari + pulse + edge/2} 1)
 
 * START STATE
-* The bias core starts running and the latch starts with rx high, since the carrier is on
-* from the first cycle. venv and vdref start empty.
+* The bias core starts running, the latch starts with rx high and the envelope nodes at
+* their CW levels. peak settles in several microseconds, so short runs of CW alone find its
+* level first: each measures the slope of peak, and the next starts where the last two
+* slopes extrapolate to zero. Each run ends before the envelope first falls.
+.param vrect_start = 1 fast_start = 0.8 peak_start = 0.75 venv_start = 0.3 vdref_start = 0.25
 .nodeset v(xbias.nd)=0.47 v(xbias.nk)=1.4
-.ic v(xcomp.x1)=0 v(xcomp.x2)=0.4 v(venv)=0 v(vdref)=0
+.ic v(xcomp.x1)=0 v(xcomp.x2)=0.4 v(xenv.vrect)={vrect_start} v(xenv.fast)={fast_start}
++ v(xenv.peak)={peak_start} v(venv)={venv_start} v(vdref)={vdref_start}
 
-.save v(env) v(venv) v(vdref) v(rx) v(vreg)
+.save v(env) v(venv) v(vdref) v(rx) v(vreg) v(xenv.vrect) v(xenv.fast) v(xenv.peak)
 * Largest step 50 ps: 100 ps moved vdref_offset_mv by 2 mV and the margin by 1 mV at tt,
 * and saved only 16% of the run
 .tran 10n {stop} 0 50p
 
 .control
-run
+* CW LEVELS
+let pass = 0
+let peak_level = 0
+let slope = 0
+while pass < 4
+  reset
+  tran 10n 0.5u 0 50p
+  meas tran peak_early find v(xenv.peak) at=0.2u
+  meas tran peak_late find v(xenv.peak) at=0.5u
+  let last = length(time) - 1
+  let vrect_level = v(xenv.vrect)[$&last]
+  let fast_level = v(xenv.fast)[$&last]
+  let venv_level = v(venv)[$&last]
+  let vdref_ratio = v(vdref)[$&last]/v(xenv.peak)[$&last]
+  let peak_previous = peak_level
+  let slope_previous = slope
+  let peak_level = (peak_early + peak_late)/2
+  let slope = (peak_late - peak_early)/0.3e-6
+  * The first run only settles vrect and fast. The next two start 100 and 40 mV under fast,
+  * on either side of peak's level, which lies 50 to 80 mV under it.
+  let peak_next = fast_level - 0.1
+  if pass eq 1
+    let peak_next = fast_level - 0.04
+  end
+  if pass > 1
+    let peak_next = peak_level - slope*(peak_level - peak_previous)/(slope - slope_previous)
+  end
+  let vdref_next = vdref_ratio*peak_next
+  echo "CW run $&pass: peak $&peak_level slope $&slope V/s, next $&peak_next"
+  alterparam vrect_start = $&vrect_level
+  alterparam fast_start = $&fast_level
+  alterparam peak_start = $&peak_next
+  alterparam venv_start = $&venv_level
+  alterparam vdref_start = $&vdref_next
+  let pass = pass + 1
+end
+
+* FRAME
+reset
+tran 10n $&stop 0 50p
+
+* The frame must start from a settled CW state: peak still, rx high, venv above vdref.
+let cw_end = lead_in - edge/2
+let cw_start = cw_end - 0.5e-6
+meas tran peak_before find v(xenv.peak) at=$&cw_start
+meas tran peak_cw find v(xenv.peak) at=$&cw_end
+meas tran venv_average avg v(venv) from=$&cw_start to=$&cw_end
+meas tran vdref_average avg v(vdref) from=$&cw_start to=$&cw_end
+meas tran rx_cw find v(rx) at=$&cw_end
+let drift = (peak_cw - peak_before)*1000
+let offset = (venv_average - vdref_average)*1000
+echo "peak_drift_mv = $&drift"
+let settled = 1
+if abs(drift) > 1
+  let settled = 0
+end
+if offset < 0
+  let settled = 0
+end
+if rx_cw < vreg/2
+  let settled = 0
+end
+if settled eq 0
+  echo "error: the CW state before the delimiter is not settled"
+  quit 1
+end
+echo "vdref_offset_mv = $&offset"
 
 * DELIMITER
 * vdref must stay above venv until the carrier comes back.
@@ -72,8 +144,10 @@ let delimiter_low = delimiter_end - edge/2
 let window_start = delimiter_low - 1e-6
 let gap = v(vdref) - v(venv)
 meas tran delimiter_gap min gap from=$&window_start to=$&delimiter_low
+meas tran venv_residue find v(venv) at=$&delimiter_low
 let margin = delimiter_gap*1000
 echo "delim_margin_mv = $&margin"
+echo "venv_residue_v = $&venv_residue"
 
 * ENVELOPE FALL
 * venv before each carrier fall against venv 0.5 us after the pulse's 50% point
@@ -102,15 +176,9 @@ end
 let fall_mv = fall*1000
 echo "venv_fall_mv = $&fall_mv"
 
-* CW LEVELS
-let cw_end = stop
-let cw_start = cw_end - 0.5e-6
+* HIGHEST ENVELOPE
 meas tran venv_top max v(venv)
-meas tran venv_average avg v(venv) from=$&cw_start to=$&cw_end
-meas tran vdref_average avg v(vdref) from=$&cw_start to=$&cw_end
-let offset = (venv_average - vdref_average)*1000
 echo "venv_max_v = $&venv_top"
-echo "vdref_offset_mv = $&offset"
 
 * RX FOR THE POST SCRIPT
 set wr_singlescale

@@ -10,8 +10,8 @@ N 200 -20 200 10 {}
 N 400 -90 400 -60 {}
 N 400 -60 400 -40 {}
 N 400 -40 400 10 {}
-N 100 -40 200 -40 {}
-N 400 -40 500 -40 {}
+N 40 -40 200 -40 {}
+N 400 -40 560 -40 {}
 N 240 -120 240 -60 {}
 N 240 -60 240 40 {}
 N 240 -60 400 -60 {}
@@ -28,57 +28,67 @@ N 400 -180 400 -150 {}
 N 200 -180 400 -180 {}
 N 400 -180 430 -180 {}
 N 430 -180 700 -180 {}
-N 700 -180 800 -180 {}
-N 800 -180 1140 -180 {}
+N 700 -180 860 -180 {}
 N 200 70 200 400 {}
 N 400 70 400 400 {}
 N 170 40 200 40 {}
 N 400 40 430 40 {}
 N 700 -90 700 400 {}
 N 700 -180 700 -150 {}
-N 800 -180 800 -150 {}
-N 800 -90 800 -40 {}
-N 800 -40 850 -40 {}
-N 850 -40 920 -40 {}
-N 920 -40 960 -40 {}
-N 960 -40 1040 -40 {}
-N 1040 -40 1180 -40 {}
-N 1180 -40 1240 -40 {}
-N 850 -40 850 10 {}
-N 850 70 850 400 {}
-N 920 -40 920 40 {}
-N 960 -40 960 10 {}
-N 960 70 960 400 {}
-N 960 40 990 40 {}
-N 1040 -40 1040 -10 {}
-N 1040 50 1040 400 {}
-N 1180 -40 1180 0 {}
-N 1140 -180 1140 30 {}
-N 1180 60 1180 100 {}
-N 1180 160 1180 220 {}
-N 1180 220 1280 220 {}
-N 1280 220 1360 220 {}
-N 1360 220 1440 220 {}
-N 1280 220 1280 260 {}
-N 1280 320 1280 400 {}
-N 1360 220 1360 260 {}
-N 1360 320 1360 400 {}
-N 1180 30 1210 30 {}
 N 60 400 200 400 {}
 N 200 400 400 400 {}
 N 400 400 700 400 {}
-N 700 400 850 400 {}
-N 850 400 960 400 {}
-N 960 400 1040 400 {}
-N 1040 400 1280 400 {}
-N 1280 400 1360 400 {}
-C {iopin.sym} 100 -100 0 0 {name=p_rfp lab=rfp}
-C {iopin.sym} 500 -100 0 0 {name=p_rfn lab=rfn}
-C {iopin.sym} 1240 -40 0 0 {name=p_venv lab=venv}
-C {iopin.sym} 1440 220 0 0 {name=p_vdref lab=vdref}
+N 700 400 910 400 {}
+N 860 -180 860 -150 {}
+N 860 -180 1460 -180 {}
+N 860 -90 860 -60 {}
+N 860 -60 860 -30 {}
+N 860 -120 890 -120 {}
+N 890 -120 890 -60 {}
+N 860 -60 890 -60 {}
+N 820 -120 800 -120 {}
+N 800 -120 800 -60 {}
+N 800 -60 860 -60 {}
+N 860 30 860 60 {}
+N 860 60 910 60 {}
+N 910 60 1100 60 {}
+N 1100 60 1300 60 {}
+N 910 60 910 90 {}
+N 910 150 910 400 {}
+N 1100 60 1100 90 {}
+N 1100 150 1100 400 {}
+N 910 400 1100 400 {}
+N 1100 400 1540 400 {}
+N 1540 400 1680 400 {}
+N 1680 400 1860 400 {}
+N 1460 -180 1460 -150 {}
+N 1460 -90 1460 -60 {}
+N 1460 -60 1460 0 {}
+N 1460 -120 1490 -120 {}
+N 1490 -120 1490 -60 {}
+N 1460 -60 1490 -60 {}
+N 1420 -120 1400 -120 {}
+N 1400 -120 1400 0 {}
+N 1400 0 1460 0 {}
+N 1460 0 1540 0 {}
+N 1540 0 1680 0 {}
+N 1540 0 1540 30 {}
+N 1540 90 1540 400 {}
+N 1680 0 1680 30 {}
+N 1680 90 1680 220 {}
+N 1680 220 1680 260 {}
+N 1680 320 1680 400 {}
+N 1680 220 1860 220 {}
+N 1860 220 1940 220 {}
+N 1860 220 1860 260 {}
+N 1860 320 1860 400 {}
+C {iopin.sym} 40 -100 0 0 {name=p_rfp lab=rfp}
+C {iopin.sym} 560 -100 0 0 {name=p_rfn lab=rfn}
+C {iopin.sym} 1300 60 0 0 {name=p_venv lab=venv}
+C {iopin.sym} 1940 220 0 0 {name=p_vdref lab=vdref}
 C {iopin.sym} 60 400 2 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -70 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=5 L=5 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -70 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=5 L=5 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -70 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=5 L=5 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -70 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=5 L=5 MF=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -120 0 1 {name=M3 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=0.35 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -120 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X W=0.42 L=0.35 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 40 0 1 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
@@ -86,41 +96,47 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 40 0 0 {name=M2 model=nfet_01v8_lvt spice
 C {lab_pin.sym} 170 40 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 430 40 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=4 L=4 MF=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -120 0 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=2015 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 850 40 0 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=1007 mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 40 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 20 0 0 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=4 L=4 MF=1}
-C {lab_pin.sym} 990 40 2 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 830 40 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 30 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=4 L=0.15 nf=1 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 130 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=1333 mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 290 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=9636 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 290 0 0 {name=C5 model=cap_mim_m3_1 spiceprefix=X W=19 L=19 MF=1}
-C {lab_pin.sym} 1210 30 2 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 130 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 290 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {50 fF each: couples the carrier
-with little added port load} -60 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -120 0 0 {name=M5 model=pfet_01v8_lvt spiceprefix=X W=24 L=1 nf=12 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 0 0 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=1686 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 910 120 0 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=1034 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 120 0 0 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=4 L=4 MF=1}
+C {lab_pin.sym} 840 0 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 890 120 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -120 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 60 0 0 {name=C5 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=9}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 60 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=3680 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 290 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=1760 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 290 0 0 {name=C6 model=cap_mim_m3_1 spiceprefix=X W=10 L=10 MF=1}
+C {lab_pin.sym} 1660 60 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 290 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 150 -40 0 0 {name=l90 lab=a}
+C {lab_wire.sym} 450 -40 0 0 {name=l91 lab=b}
+C {lab_wire.sym} 600 -180 0 0 {name=l92 lab=vrect}
+C {lab_wire.sym} 830 -60 0 0 {name=l94 lab=fast}
+C {lab_wire.sym} 1500 0 0 0 {name=l93 lab=peak}
+T {50 fF each: couples
+the carrier with little
+added port load} 20 200 0 0 0.25 0.25 {}
 T {minimum cross-coupled cell: sub-uA
 output, 0.35 um pmos for less reverse leak} 180 110 0 0 0.25 0.25 {}
 T {32 fF holds vrect between
 carrier cycles} 560 -260 0 0 0.25 0.25 {}
-T {2 and 1 Mohm: venv is a third of vrect, under 0.5 V for
-the pmos input pair, and the switch M6 keeps its gate drive} 760 -280 0 0 0.25 0.25 {}
-T {clamps venv near 0.5 V
-at 0 dBm} 900 90 0 0 0.25 0.25 {}
-T {32 fF: with R1 || R2 a 20 ns
-filter, so venv falls within 0.5 us} 1000 90 0 0 0.25 0.25 {}
-T {W 4 L 0.15, gate on vrect: under 60 kohm beside R3 with carrier
-(body effect needs the low venv), open when the carrier falls,
-so vdref then decays through R4 alone} 1230 -20 0 0 0.25 0.25 {}
-T {1.3 and 9.6 Mohm: R3 / (R3 + R4) near 0.12
-puts vdref about 35 mV under venv at -8 dBm} 1220 110 0 0 0.25 0.25 {}
-T {0.75 pF: through R3 and the divider vdref charges in about
-1.2 us (1.9 us at ss_cold), and through R4 alone it decays
-in about 7 us, so it outlasts a delimiter} 1400 300 0 0 0.25 0.25 {}
-C {lab_wire.sym} 150 -40 0 0 {name=l90 lab=a}
-C {lab_wire.sym} 450 -40 0 0 {name=l91 lab=b}
-C {lab_wire.sym} 600 -180 0 0 {name=l92 lab=vrect}
-C {lab_wire.sym} 1180 80 0 0 {name=l93 lab=sw}
+T {diode, 12 fingers of M6's W 2 L 1, well
+on its drain: six times M6's width for twice
+its current, so fast sits about 70 mV over peak} 820 -320 0 0 0.25 0.25 {}
+T {1.86 and 1.14 Mohm: venv is 0.38 of
+fast, at most about 0.45 V at 0 dBm} 980 -30 0 0 0.25 0.25 {}
+T {32 fF: with R1 || R2 a 25 ns
+filter, so venv falls within 0.5 us} 1140 180 0 0 0.25 0.25 {}
+T {diode, W 2 L 1, well on peak: peak charges
+to vrect less one drop, and with the carrier
+gone no junction conducts; L 1 keeps its
+leak at ff, 70 C to a few nA} 1520 -310 0 0 0.25 0.25 {}
+T {15 pF over the resistors: with R3 + R4
+peak decays in about 90 us, so vdref
+droops 11 to 17% in a delimiter} 1260 250 0 0 0.25 0.25 {}
+T {4.06 and 1.94 Mohm: vdref is 0.32 of
+peak, 0.79 of venv at 0 dBm and less
+toward -14 dBm, where the 70 mV counts} 1100 -140 0 0 0.25 0.25 {}
+T {0.2 pF: holds vdref against
+the comparator's kick} 1540 430 0 0 0.25 0.25 {}

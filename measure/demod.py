@@ -9,11 +9,17 @@ from .frontend import EARLY, LATE
 from .post import figure, main
 from .waves import WaveformError, column, read_table
 
-HALF_DEPTH = 0.55        # 50% point of a carrier that falls from 1 to 0.1
 
+def envelope_pulses(time, envelope, level=None):
+    """(start, stop) of each low pulse of the envelope at a level, by default its 50% point.
 
-def envelope_pulses(time, envelope, level=HALF_DEPTH):
-    """(start, stop) of each low pulse of the envelope at a level; the envelope must start and end high."""
+    The envelope must start and end high.
+    """
+    if level is None:
+        highest, lowest = float(np.max(envelope)), float(np.min(envelope))
+        if highest - lowest < 0.05 * abs(highest):
+            raise ValueError("the envelope has no low pulse")
+        level = 0.5 * (highest + lowest)
     if envelope[0] <= level or envelope[-1] <= level:
         raise ValueError("the envelope must start and end above the pulse level")
     falling, rising = reader.crossings(time, envelope, level)
