@@ -65,7 +65,7 @@ let frame_end = delimiter_end + tail
 let pass = 0
 let peak_level = 0
 let slope = 0
-while pass < 4
+while pass < 5
   reset
   tran 10n 0.5u 0 50p
   meas tran peak_early find v(xenv.peak) at=0.2u

@@ -74,7 +74,7 @@ venvelope env 0 pwl(0 1 {lead_in - edge/2} 1 {lead_in + edge/2} {low}
 let pass = 0
 let peak_level = 0
 let slope = 0
-while pass < 4
+while pass < 5
   reset
   tran 10n 0.5u 0 50p
   meas tran peak_early find v(xenv.peak) at=0.2u
