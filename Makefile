@@ -11,7 +11,7 @@ CROSSING_BENCHES := rect stress clamp knee ldo_dc ldo_loop limiter_loop startup 
 J ?=
 JOBS := $(if $(J),-j $(J))
 
-.PHONY: all netlists layout layout_png sim signoff test crossings wake long_frame sensitivity datasheet model model_params model_records logic flow frame_source quiescent clean
+.PHONY: all netlists layout layout_png sim signoff test crossings wake long_frame sensitivity datasheet model model_params model_records logic flow frame_source quiescent demod_records vref_records late_ref clean
 
 all: netlists
 
@@ -61,6 +61,20 @@ wake: netlists layout
 quiescent: netlists layout
 	signoff sim $(CONFIG) iq $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/quiescent
 	signoff sim records/records.toml mod_supply $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/mod_supply
+
+# demod at each corner over the record's powers and depths
+demod_records: netlists layout
+	signoff sim records/records.toml demod $(JOBS) --corner tt,ss_cold,ff_hot --at pav_dbm=-8,-4,0 --at depth=0.8,0.9,1 --out build/records/demod
+	signoff sim records/records.toml demod $(JOBS) --corner tt,ss_cold,ff_hot --at pav_dbm=-11 --at depth=0.9 --out build/records/demod_11dbm
+
+# the supply benches with vref 2% off its 0.70 V
+vref_records: netlists layout
+	signoff sim $(CONFIG) knee clamp $(JOBS) --corner tt,ss_cold,ff_hot --at vref_v=0.714 --out build/records/vref_high
+	signoff sim $(CONFIG) ldo_dc $(JOBS) --corner tt,ss_cold,ff_hot --at vref_v=0.686,0.714 --out build/records/vref_ldo
+
+# start-up from an empty store with the reference arriving after vrec
+late_ref: netlists layout
+	signoff sim records/records.toml late_ref $(JOBS) --corner tt,ss_cold,ff_hot --out build/records/late_ref
 
 long_frame: netlists layout
 	@mkdir -p build/long_frame

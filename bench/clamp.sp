@@ -64,13 +64,13 @@ echo "vreg_cold_end = $&cold_vreg"
 alterparam cold = 0
 alterparam vrec_start = 1.8
 reset
-tran 10n 3.5u 0 50p
+tran 10n 6u 0 50p
 meas tran peak_biased max v(vrec)
-meas tran late_high max v(vrec) from=2.5u to=3.5u
-meas tran late_low min v(vrec) from=2.5u to=3.5u
-meas tran earlier find v(vrec) at=1.5u
-meas tran latest find v(vrec) at=3.5u
-meas tran rail_end find v(vreg) at=3.5u
+meas tran late_high max v(vrec) from=4u to=6u
+meas tran late_low min v(vrec) from=4u to=6u
+meas tran earlier find v(vrec) at=3u
+meas tran latest find v(vrec) at=6u
+meas tran rail_end find v(vreg) at=6u
 let ripple = (late_high - late_low)*1000
 let creep = (latest - earlier)*1000
 echo "vrec_biased_peak = $&peak_biased"

@@ -5,8 +5,8 @@ late_ref: whole front end from an empty store, with the reference ramped in once
 .param vref_v = 0.7
 .param vref_from = 1
 .param vref_rise_us = 20
-* the carrier at -8 dBm takes longer to bring vrec to 1 V
-.param tstop = {pav_dbm < -4 ? 80u : 60u}
+* vreg reaches its window an estimated 70 to 90 us after the carrier starts at 0 dBm
+.param tstop = 130u
 
 .include bench/antenna.inc
 .include bench/wires.inc

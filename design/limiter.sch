@@ -10,10 +10,10 @@ T {SHUNT DRIVE} 1060 -320 0 0 0.4 0.4 {}
 C {iopin.sym} -300 -700 0 0 {name=p1 lab=vrec}
 C {iopin.sym} -300 -660 0 0 {name=p2 lab=vref}
 C {iopin.sym} -300 -620 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -600 0 0 {name=R1 model=res_xhigh_po_0p35 spiceprefix=X L=1925 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -600 0 0 {name=R1 model=res_xhigh_po_0p35 spiceprefix=X L=1912 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 40 0 0 {name=R2 model=res_xhigh_po_0p35 spiceprefix=X L=1300 mult=1}
-T {11.0 over 7.4 Mohm: tap = 0.403 vrec,
-so the knee sits near 1.89 V at 300 uA
+T {10.9 over 7.4 Mohm: tap = 0.405 vrec,
+so the knee sits near 1.88 V at 300 uA
 on vref 0.70 V and under 1.95 V with
 vref 2% high; one width, so the ratio
 tracks. xhigh_po: high_po would put

@@ -46,7 +46,8 @@ Pins
    * - vref
      - input
      - Reference, 0.70 V through about 1 Mohm from a nanowatt reference.
-       It sets both the regulated rail and the limiter's knee.
+       It sets both the regulated rail and the limiter's knee. It must run
+       from vrec and start while vrec is below about 1.4 V (see Reference).
    * - tx
      - input
      - Reflection state from the logic, on the vreg rail. High selects the
@@ -78,9 +79,11 @@ Operating conditions
    * - Load on vreg
      - 0.5 to 5 uA average, 2 pC per edge of a 2.56 MHz clock
    * - vref
-     - 0.70 V through 1 Mohm
+     - 0.686 to 0.714 V (0.70 V nominal) through 1 Mohm
    * - Reader modulation
-     - PIE at Tari 6.25 us, 3.1 us pulses, 12.5 us delimiter, 90% depth
+     - PIE at Tari 6.25 us, 3.1 us pulses, 12.5 us delimiter, 80 to 100%
+       depth (90% in the whole-circuit rows, 80% at 0 dBm in the delimiter
+       rows)
    * - Backscatter link
      - FM0 at 640 kHz from the logic's 2.56 MHz clock
 
@@ -272,6 +275,55 @@ those transistors.
      - 37.346 mV
      - ff_hot sample 16
      - schematic
+
+Reference
+---------
+
+Every row holds for vref from 0.686 to 0.714 V, 2% either side of 0.70 V.
+At 0.686 V the regulator's lowest mismatch sample reads 1.3699 V, and at
+0.714 V its highest reads 1.4484 V, the knee's worst sample 1.932 V and the
+clamp at ff_hot 1.9443 V (design notes, Limiter). The knee moves 2.14 V and
+the regulated rail about 2 V per volt of vref.
+
+With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg
+stays at zero, so the tag waits there until the reference arrives. The
+reference must therefore run from vrec and start while vrec is below about
+1.4 V. With vref ramped from 0 to 0.70 V over 20 us once vrec passes 1 V at
+0 dBm, vrec rose to its clamp with no overshoot (1.880 V at tt, 1.878 V at
+ss_cold). The time to a regulated vreg in that case is not yet recorded.
+
+Quiescent current
+-----------------
+
+The table holds vrec at 1.8 V, below the limiter's knee, with no carrier and
+the logic unloaded (`make quiescent`). With vrec at the corner's supply the
+shunt conducts at ff_hot (1.95 V) and the current is about 1.3 mA, which is
+the limiter clamping, not a quiescent draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rx high
+     - rx low
+     - Modulator, tx low and tx high
+   * - tt
+     - 1.843 uA
+     - 1.843 uA
+     - 45.0 and 135.1 nA
+   * - ss_cold
+     - 1.538 uA
+     - 1.538 uA
+     - 39.2 and 117.5 nA
+   * - ff_hot
+     - 2.760 uA
+     - 2.767 uA
+     - 53.0 and 158.9 nA
+
+The specification limits the quiescent current at tt only (2 uA). The
+modulator's current is part of the first two columns with tx low, and was
+read by the mod_supply deck on the previous limiter divider, which it does
+not contain.
 
 Curves
 ------

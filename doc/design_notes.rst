@@ -10,8 +10,8 @@ sections, which do not move the resistors and capacitors with the corner.
 Limiter
 -------
 
-The limiter compares vrec with vref. A divider of res_xhigh_po (1944 um over
-1300 um, 18.5 Mohm, 0.39 of vrec at the tap) feeds one gate of an nfet_01v8
+The limiter compares vrec with vref. A divider of res_xhigh_po (1912 um over
+1300 um, 18.3 Mohm, 0.405 of vrec at the tap) feeds one gate of an nfet_01v8
 pair of 4 um by 4 um, and vref feeds the other. The pair's tail (about
 0.75 uA) is a 4:1 mirror of a branch fed from vrec through 7.7 Mohm, so the
 amplifier runs from about 0.6 V of vrec on, whether or not the bias cell has
@@ -99,6 +99,61 @@ The first cut drove the shunt's gate from a 20:1 mirror into 23 Mohm, with a
 - The knee depends on vref being present. vref comes from the bench here,
   as for the regulator.
 
+The knee moves 2.14 V per volt of vref, so a reference 2% high (0.714 V)
+took the worst of the 60 knee samples to 1.944 V with R1 at 1944 um, and the
+clamp's cold surge (below) to 1.9509 V at ff_hot with R1 at 1925 um. R1 is
+now 1912 um, which lowers the knee by about 20 mV in all. The cost is the
+shunt's leakage at 1.8 V: iq at tt rose from 1.712 uA (the comparator of
+this round, R1 1944 um) to 1.843 uA. A wider pfet driving the shunt would
+have sharpened the knee instead, but it took the loop's margin down to 28 to
+44 degrees.
+
+.. list-table:: The limiter against vref, R1 1912 um (knee: 20 fixed-seed samples at each corner; clamp: cold and biased windows at 0 dBm), `signoff sim signoff/revtag.toml knee --samples 20 --at vref_v=0.714,0.686` and `clamp --at vref_v=0.714`
+   :header-rows: 1
+
+   * - Figure
+     - vref 0.686 V
+     - vref 0.714 V
+   * - knee over 60 samples
+     - 1.845 to 1.872 V
+     - 1.904 to 1.932 V
+   * - clamp at ff_hot
+     - not run
+     - 1.9443 V (cold window, at 1.79 us)
+   * - ldo_dc over 20 samples at each corner (R1 1925 um)
+     - lowest 1.3699 V
+     - highest 1.4484 V
+
+The floor row (at least 1.65 V) holds down to a vref of about 0.59 V. The
+knee at 0.714 V and the clamp at ff_hot were run on R1 1912 um; ldo_dc does
+not depend on R1. Every row therefore holds for vref from 0.686 to 0.714 V.
+limiter_loop read 49.6 to 68.3 degrees at 100 and 300 uA over the three
+corners with R1 1912 um.
+
+clamp starts the 0 dBm carrier on a store at 1.75 V, just below the knee,
+with the bias off and vreg empty (the cold window, 7 us), and then on a store
+held at 1.8 V with the bias and regulator seeded (the biased window, 6 us).
+vrec_max is the larger of the two peaks, and the deck prints the cold peak
+and its time. In the cold window vreg shares the store's charge, and both
+rise at about 0.25 V/us until the pass device lets go, so the shunt meets the
+whole current at once: vrec peaked at 1.910 V at tt with R1 1925 um and at
+1.9144 V at ff_hot with R1 1912 um, 30 to 42 mV over its settled level. vreg
+follows the store to 1.84 to 1.87 V while the bias starts and then drains at
+about 7 mV/us, so it is still above its window at the end of the cold window
+(signoff/pending, clamp_regulator_window).
+
+With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg at
+zero, so the reference must run from vrec and start while vrec is below about
+1.4 V. late_ref starts an empty store at 0 dBm and ramps vref from 0 to
+0.70 V over 20 us through the same 1 Mohm once vrec passes 1 V. vrec passed
+1 V at 2.91 us (tt) and 3.34 us (ss_cold), waited at 1.50 to 1.60 V while
+vref rose, and reached 1.880 V (tt) and 1.878 V (ss_cold) with no overshoot.
+vreg had reached only 1.188 and 0.989 V by the end of those 60 us runs,
+rising at 18 and 13 mV/us, so the time to a regulated vreg is an
+extrapolation (about 70 and 90 us) and the record stands in signoff/pending
+(late_ref). These two runs took 84 and 91 CPU-minutes and were made with
+R1 at 1925 um and the comparator before this round.
+
 Rectifier and antenna match
 ---------------------------
 
@@ -166,27 +221,105 @@ name the antenna they used.
 Demodulator
 -----------
 
-envdet is a small rectifier cell into an RC. venv is a third of the
-rectified envelope (R1 of 2 Mohm over R2 of 1 Mohm), so it stays at or below
-about 0.37 V up to 0 dBm. vdref is a tap of venv through R3 (1.33 Mohm) and R4
-(9.6 Mohm) onto 0.75 pF. All four are res_high_po (see Resistors). An nfet_01v8_lvt switch (4 um by 0.15 um), gated by
-the rectified envelope itself, sits in series with R3: with carrier it is on
-and vdref follows venv within about 1.2 us (1.9 us at ss_cold), and when the
-carrier falls it opens, so vdref then decays only through R4 (about 7 us).
-At the end of a 12.5 us delimiter venv has fallen and vdref still holds some
-tens of mV above it. The comparator takes inp = venv and inn = vdref, so rx
-is high with full carrier and goes low while venv is under vdref.
+envdet is a small cross-coupled rectifier (vrect) that feeds two diodes.
+The first diode (M5) feeds a fast divider, so venv is 0.38 of its cathode
+(fast), through R1 of 1.86 Mohm over R2 of 1.14 Mohm with 32 fF on venv. The
+second (M6) charges a 15 pF hold node (peak) that only R3 and R4 (4.06 and
+1.94 Mohm) discharge, and vdref is 0.32 of peak. Both diodes are
+pfet_01v8_lvt of L 1 um with their n-well on their cathode, so no junction
+conducts when the carrier falls, even at 100% depth. M5 is twelve fingers of
+M6's 2 um, six times its width for twice its current, so at every power
+peak sits about 70 mV under fast and vdref is a fixed share of venv less a
+small offset: 0.79 of venv at 0 dBm and about 0.72 at -14 dBm. The
+comparator takes inp = venv and inn = vdref, so rx is high with full carrier
+and goes low while venv is under vdref. The resistors are res_high_po.
 
-The comparator has a pfet_01v8_lvt input pair of 16 um by 2 um and a
-cross-coupled NMOS latch load made of equal unit fingers (3 in each diode,
-5 in each cross device), each load degenerated by a res_high_po source
-resistor (gm R about 1.5; 555 um in each diode, 333 um in each cross
-device). Its tail is three times the bias cell's 80 nA. The resistors were
-twice as long until the crossings run showed that they left the input pair
-too little drain headroom at ff, 70 C with res high (see Design failures,
-Comparator load headroom).
+In CW peak follows vrect within a few microseconds. When the carrier falls,
+venv drops to what the residue rectifies within 0.5 us, while peak decays
+only through R3 and R4 (about 90 us at tt, 70 us at ff_hot), so vdref droops
+11 to 17% over a 12.5 us delimiter. The threshold therefore holds between
+venv under the residue and venv in CW at every power. Near the reader this
+matters most: the rectifier clamps the port's CW amplitude, so at 0 dBm and
+80% depth the residue still leaves the port half its CW swing (1.78 V CW
+against 0.90 V, differential, at tt), the same swing as CW at -14 dBm.
 
-.. list-table:: demod (envdet, comp, bias cell and the RF port's other cells through the antenna; CW, delimiter, three data-0 symbols, CW tail), `signoff sim records/records.toml demod --corner tt,ss_cold,ff_hot`, and with `--at pav_dbm=0` at each corner
+The sizes follow from three limits. venv must stay within the comparator's
+input range, so it is at most 0.437 V at 0 dBm (ff_hot). The CW offset
+(venv above vdref) and the delimiter margin (vdref above venv at the end of
+the delimiter) must each exceed half the comparator's hysteresis plus three
+offset sigmas, 27.5 + 10.5 = 38 mV at the widest of the 40 samples. The
+threshold's droop over the delimiter must leave the second of these at
+0 dBm, where the window is narrowest. The L 1 um diodes keep M6's leakage at
+ff, 70 C to a few nA; the first cut's L 0.35 um leaked 158 nA there and
+doubled vdref's droop. envdet draws its current from the carrier alone,
+about 0.53 uA at 0 dBm and 0.33 uA at -8 dBm, and holds 8160 um of
+0.35 um res_high_po (14000 um before) under 15.3 pF of MIM.
+
+The delimiter bench starts the envelope nodes at their CW levels. peak
+settles in several microseconds, so the deck first runs 0.5 us of CW five
+times: each run measures peak's slope, and the next starts where the last
+two slopes extrapolate to zero. The frame then runs 1 us of CW, the
+delimiter and 1.5 us of the carrier's return, and the deck prints an error
+instead of its figures unless peak moved under 1 mV in the last 0.5 us of
+CW with rx high and venv above vdref. The demod deck starts the same way.
+
+.. list-table:: delimiter (envdet, comp and bias cell with the rectifier and modulator on the port, store held at the corner's supply, 80% depth), `signoff sim signoff/revtag.toml delimiter --corner C`, and with `--at pav_dbm=-14` or `-8`
+   :header-rows: 1
+
+   * - Run
+     - rx errors
+     - vdref above venv at the end of the delimiter
+     - venv in CW
+     - venv at the end of the delimiter
+     - venv above vdref in CW
+     - CPU of the run
+   * - tt, 0 dBm
+     - 0
+     - 93.6 mV
+     - 0.415 V
+     - 0.191 V
+     - 85.4 mV
+     - 701 s
+   * - ss_cold, 0 dBm
+     - 0
+     - 112.3 mV
+     - 0.396 V
+     - 0.167 V
+     - 82.2 mV
+     - 623 s
+   * - ff_hot, 0 dBm
+     - 0
+     - 64.2 mV
+     - 0.437 V
+     - 0.225 V
+     - 89.4 mV
+     - 653 s
+   * - ss_cold, -14 dBm
+     - 0
+     - 104.2 mV
+     - 0.163 V
+     - 0.001 V
+     - 45.1 mV
+     - 395 s
+   * - tt, -14 dBm
+     - 0
+     - 119.8 mV
+     - 0.189 V
+     - 0.000 V
+     - 49.8 mV
+     - 339 s
+   * - ff_hot, -8 dBm
+     - 0
+     - 181.6 mV
+     - 0.291 V
+     - 0.004 V
+     - 67.0 mV
+     - 386 s
+
+The CPU times of the 0 dBm runs were taken with the machine's eight cores
+loaded about twice over; the -14 and -8 dBm runs ran on a lighter machine.
+
+.. list-table:: demod (envdet, comp and bias cell with the rectifier and modulator on the port; CW, delimiter, three data-0 symbols, CW tail), `signoff sim records/records.toml demod --corner C` (-8 dBm, 90% depth), and with `--at pav_dbm=0 --at depth=0.8`
    :header-rows: 1
 
    * - Run
@@ -194,100 +327,137 @@ Comparator load headroom).
      - vdref above venv at the end of the delimiter
      - Fall of venv in 0.5 us
      - venv with carrier
+     - venv under the residue
      - vdref below venv with carrier
+     - CPU of the run
    * - tt
      - 0 of 4 pulses
-     - 66.2 mV
-     - 185.8 mV
-     - 0.287 V
-     - 36.1 mV
+     - 172.9 mV
+     - 198.8 mV
+     - 0.262 V
+     - 0.0004 V
+     - 61.5 mV
+     - 1135 s
    * - ss_cold
      - 0 of 4
-     - 85.2 mV
-     - 180.7 mV
-     - 0.305 V
-     - 39.7 mV
+     - 163.5 mV
+     - 178.3 mV
+     - 0.244 V
+     - 0.0011 V
+     - 58.4 mV
+     - 883 s
    * - ff_hot
      - 0 of 4
-     - 42.9 mV
-     - 180.8 mV
-     - 0.265 V
-     - 32.5 mV
-   * - tt at 0 dBm
+     - 184.3 mV
+     - 218.8 mV
+     - 0.291 V
+     - 0.0019 V
+     - 66.7 mV
+     - 1157 s
+   * - tt at 0 dBm, 80% depth
      - 0 of 4
-     - -9.1 mV
-     - 211.5 mV
-     - 0.372 V
-     - 45.9 mV
-   * - ss_cold at 0 dBm
+     - 93.0 mV
+     - 217.6 mV
+     - 0.415 V
+     - 0.191 V
+     - 86.0 mV
+     - 1299 s
+   * - ff_hot at 0 dBm, 80% depth
      - 0 of 4
-     - 89.3 mV
-     - 216.4 mV
-     - 0.403 V
-     - 50.9 mV
-   * - ff_hot at 0 dBm
-     - 3
-     - -24.6 mV
-     - 135.9 mV
-     - 0.331 V
-     - 40.4 mV
+     - 63.8 mV
+     - 208.4 mV
+     - 0.437 V
+     - 0.225 V
+     - 90.1 mV
+     - 1324 s
 
-These runs were made on the netlists of the commit that records them (the
-drawn rectifier, the antenna of the second match, envdet's resistors on
-res_high_po, the comparator with 555 and 333 um loads). The smallest
-delimiter margin at -8 dBm (42.9 mV, ff_hot) is 4.2 times the comparator's
-3-sigma offset at ff_hot (10.1 mV, from the hyst table below).
+The delimiter and demod runs above were made on envdet as it stands with
+the comparator before its low common-mode repair (described below); the CI
+run of the delimiter bench with the present comparator is in the README. The
+rest of the demod record (-4 dBm, 100% depth, 0 dBm at ss_cold and -11 dBm
+at 90%, `make demod_records`) has not been run on this design, and stands in
+signoff/pending (demod_records). Its delimiter at 80% depth, the hardest
+case, is in the tables above.
 
-At 0 dBm the margin is gone at tt and ff_hot. At the end of the delimiter
-vdref sits 9.1 mV below venv at tt, where rx stays low only because the
-comparator's hysteresis (about 47 mV) holds it, and 24.6 mV below at ff_hot,
-where rx rises inside the delimiter and the run counts 3 errors. The
-carrier's 10% residue during the delimiter holds venv at 0.156 V at tt and
-0.193 V at ff_hot (0.092 V at tt and -8 dBm), and at ff_hot venv falls only
-136 mV in the first 0.5 us, while vdref decays below it. A scratch netlist
-with a regular-threshold switch (nfet_01v8) beside R3 read -8.3 mV at tt and
-0 dBm and the same margins as above at -8 dBm, so the switch's residual
-conduction is not the cause; venv's level under the residue is. The same
-record made with the first antenna (880 ohm, 341 nH) and envdet on
-res_xhigh_po read 42.2 mV at tt. The specification asks for the data path
-at -8 dBm only, and the frontend bench holds it there at every corner, but a
-tag near the reader is expected to decode too, so the miss stands in
-signoff/pending (delimiter_0dbm) and was not mended in this round. With
-carrier at 0 dBm vdref sits 40.4 to 50.9 mV below venv, outside the 30 to
-40 mV aimed for, because the offset is a fixed fraction of venv.
+The first envdet quoted venv at 0.092 V under the residue at tt and -8 dBm.
+No run gives that figure: the frontend runs of the CI show under 6 mV there,
+and a scratch run of the first envdet at 80% depth read 0.017 V. The present
+envdet reads 0.4 mV at 90% (table above).
 
-.. list-table:: hyst, 40 fixed-seed samples, common mode 0.26 V, bias from the bias cell, `signoff sim signoff/revtag.toml hyst --corner ss_cold,tt,ff_hot --samples 40` (loads of 555 and 333 um)
+At tt with 5 uA the whole front end with its logic still decodes the frame
+(`signoff sim signoff/revtag.toml frontend --corner tt --at iload=5u`:
+errors 0, vreg 1.3888 to 1.4212 V, vrec at most 1.871 V, droop 70.1 mV per
+pulse, drift 1.48 mV, vdref 129.6 mV above venv at the end of the
+delimiter, 1688 s of CPU). Its deck starts peak at the level that its .ic on
+vdref implies, so peak is still charging through the 2 us lead-in.
+
+The comparator has a pfet_01v8_lvt input pair of 8 um by 4 um and a
+cross-coupled NMOS latch load made of equal unit fingers of 2 um by 1 um
+(2 in each diode, 3 in each cross device), each load degenerated by a
+res_high_po source resistor (190 um in each diode, 127 um in each cross
+device, gm R about 0.5 at the trip point). Its tail is three times the bias
+cell's 80 nA. It must decide from a common mode of about 0.02 V, where rx
+rises at the end of a low, up to 0.5 V (venv at 0 dBm). At the low end the
+tail sits one gate-source voltage above the lower input, and the pair's
+drains sit at the load's gate level. The W/L of 2 raises the tail by about
+60 mV, and the wide, lightly degenerated loads keep the high side low. Just
+before the trip at 0.05 V and ff, 70 C, the tail is at 0.544 to 0.560 V and
+the high side at 0.378 V. At 0.5 V and ss_cold the tail reaches 1.13 V,
+which leaves 0.22 V for the tail device on a 1.35 V rail.
+
+The output stage reads each side of the latch with one load finger (M8,
+M9), each against its own 40 nA source (M10, M11, half of M0). In either
+state exactly one of them conducts, so the comparator draws the same current
+with rx high and rx low: 0.471 uA from vreg at tt, 0.386 uA at ss_cold and
+0.614 uA at ff_hot, its bias branch included (hyst deck, vreg held). The
+delay at 50 mV overdrive rose from 0.12 to 0.34 us to 0.24 to 0.46 us with
+the longer pair.
+
+.. list-table:: hyst, 40 fixed-seed samples, bias from the bias cell, `signoff sim signoff/revtag.toml hyst --corner ss_cold,tt,ff_hot --samples 40 --at vcm=0.05,0.26`
    :header-rows: 1
 
-   * - Corner
+   * - Corner, common mode
      - Hysteresis
      - Offset
-     - Delay at 50 mV overdrive
-   * - ss_cold (locked row)
-     - 38.4 to 55.0 mV, sigma 3.65 mV
-     - -8.9 to 6.9 mV, sigma 3.49 mV
-     - 0.17 to 0.34 us
-   * - tt
-     - 38.7 to 54.4 mV, sigma 3.48 mV
-     - -8.7 to 6.8 mV, sigma 3.44 mV
-     - 0.15 to 0.27 us
-   * - ff_hot (project row comp_hyst_ff_hot)
-     - 37.3 to 52.7 mV, sigma 3.28 mV
-     - -8.3 to 6.9 mV, sigma 3.38 mV
-     - 0.12 to 0.21 us
+     - Offset sigma
+     - Delay
+   * - ss_cold, 0.05 V (project row comp_hyst_low_cm)
+     - 38.47 to 53.53 mV
+     - -7.82 to 5.83 mV
+     - 3.18 mV
+     - 0.30 to 0.44 us
+   * - ss_cold, 0.26 V (locked row comp_hyst)
+     - 39.27 to 54.80 mV
+     - -7.79 to 5.87 mV
+     - 3.19 mV
+     - 0.31 to 0.46 us
+   * - tt, 0.05 V
+     - 38.88 to 54.35 mV
+     - -7.72 to 5.83 mV
+     - 3.16 mV
+     - 0.27 to 0.38 us
+   * - tt, 0.26 V
+     - 40.07 to 56.11 mV
+     - -7.74 to 5.82 mV
+     - 3.16 mV
+     - 0.28 to 0.40 us
+   * - ff_hot, 0.05 V (project row comp_hyst_low_cm)
+     - 38.66 to 53.91 mV
+     - -7.45 to 6.07 mV
+     - 3.15 mV
+     - 0.24 to 0.33 us
+   * - ff_hot, 0.26 V (project row comp_hyst_ff_hot)
+     - 41.67 to 58.11 mV
+     - -7.70 to 5.79 mV
+     - 3.14 mV
+     - 0.25 to 0.35 us
 
-Without mismatch the hysteresis is 47.7 mV at tt, 47.9 mV at ss_cold and
-46.4 mV at ff_hot, and 46.3 mV at ff, 70 C with res and cap high
-(`signoff sim records/records.toml hyst --samples 0`). The sigmas are those of
-the 40 samples. The delay is measured with inp stepped 50 mV past inn. With
-rx high at ff, 70 C, res and cap high, the high side of the load (x2) now sits
-145 mV below the pair's tail node; with the loads twice as long it sat 63 mV
-below it, and the hysteresis spread to 16.4 mV at the low end. The shorter
-loads carry the NMOS mismatch less well, so the sigma at ss_cold rose from
-2.24 to 3.65 mV, while the spread at ff_hot fell from 25.5 to 46.2 mV
-(sigma 4.5 mV) to the figures above. At tt the comparator, its bias branch
-included, draws 0.41 uA from vreg with rx high and 0.85 uA with rx low
-(hyst bench, vreg held at 1.4 V).
+Without mismatch the hysteresis is 48.9 mV at tt (0.26 V) and falls by 2 to
+6 mV toward a common mode of 0 V at ff, 70 C. At the crossings ff_low_supply
+and ff_passives_high, with 40 samples at 0.02 and 0.05 V, it read 35.9 to
+53.4 mV. The delimiter row asks for at least 10.5 mV of margin, which is
+more than three offset sigmas (at most 3.19 mV) at every common mode
+measured.
 
 Modulator
 ---------
@@ -303,7 +473,7 @@ small capacitance) and at 0 with tx high (accumulated). The inverter's PMOS
 (1 um long) stays off with tx at vreg and leaks 2.7 nA at ff_hot with vrec
 0.6 V above tx, so there is no level shifter. A 20 Mohm resistor from vrec to
 the driver's output gives the operating point a path when vrec is at 0.
-ibias and vreg are ports of the cell that it no longer uses.
+The cell's ports are rfp, rfn, tx, vrec and vss.
 
 .. list-table:: stress (vrec held at the corner's supply through 10 ohm, 0 dBm, tx low and tx high windows) and gamma, `signoff sim signoff/revtag.toml clamp gamma stress --corner tt,ss_cold,ff_hot` on the merged cells (gamma at ss_cold run again after the modulator's nodes were seeded)
    :header-rows: 1
@@ -340,8 +510,11 @@ ibias and vreg are ports of the cell that it no longer uses.
 - After a tx edge the control voltage of a varactor is within 2% of its
   final value in 309 ns (rising) and 182 ns (falling), well inside the
   0.78 us half-symbol of a 640 kHz link.
-- Quiescent current at tt with vrec at 1.8 V and no carrier: 45 nA with tx
-  low and 135 nA with tx high, none of it from vreg.
+- The modulator draws 45.0 nA from vrec with tx low and 135.1 nA with tx
+  high at tt with vrec at 1.8 V and no carrier (39.2 and 117.5 nA at
+  ss_cold, 53.0 and 158.9 nA at ff_hot), from `signoff sim
+  records/records.toml mod_supply --corner tt,ss_cold,ff_hot --at
+  vhold=1.8`. R6 carries the difference.
 
 Bias
 ----
@@ -354,7 +527,9 @@ chain's gates sit on a 1/20 copy of the core's NMOS diode, and a five-unit
 NMOS on the core's diode holds the node low once the core runs, so the path
 leaves about 15 nA at tt (5 nA at ss_cold, 29 nA at ff_hot) with 32 devices,
 and twice that with the 16 of the present cell (see Resistors). The PTAT output
-that fed the first limiter is gone.
+that fed the first limiter is gone. The cell has two outputs, ibias_ldo and
+ibias_comp. The branch that once fed the modulator was removed with the
+modulator's unused ports.
 
 - The core's resistor is one 3440 um instance of res_high_po (3.9 Mohm).
 - With the cell alone, its supply held and every gate at zero, the bias
@@ -902,6 +1077,62 @@ one iq run.
 
 Design failures
 ---------------
+
+Delimiter lost near the reader
+   At 0 dBm and the standard's 80% depth the first envdet read vdref 30.4 mV
+   below venv at the end of the delimiter at tt, with 3 rx errors (-38.9 mV
+   at ss_cold, -27.0 mV at ff_hot). The rectifier clamps the port's CW swing
+   there, so the residue keeps half of it, and venv fell only from 0.369 to
+   0.227 V, compressed further by the clamp device on venv. The switch in
+   vdref's charging path, gated by vrect, stayed on under that residue, so
+   vdref followed 0.88 of the residue's venv down to 0.197 V and rx rose
+   about 4 us into the delimiter. The first notes had called the switch's
+   conduction blameless from a run at 90% depth. vdref is now a share of a
+   hold node charged through its own diode and discharged only by its
+   divider (about 90 us), matched to a diode in venv's path, and the clamp
+   is gone. A first hold diode of L 0.35 um leaked 158 nA at ff, 70 C and
+   left 22.3 mV of margin at ff_hot; L 1 um holds its leak to a few nA.
+
+Comparator headroom at low common mode
+   rx rises as venv climbs back through vdref near 0.05 V. There the 16 um
+   by 2 um pair's tail sat at 0.51 V at ff, 70 C, level with the load's high
+   side (0.45 V before the trip, 0.52 V latched), which a 1.5/1 lvt diode
+   plus 0.13 V across its 555 um resistor set. The pair left saturation, and
+   the hysteresis fell to 0.98 to 10.6 mV over 40 samples (1.25 mV nominal).
+   An 8 um by 4 um pair, 2/1 load fingers with 190 and 127 um resistors and
+   a 3:2 ratio give 0.17 V of headroom just before the trip and 38.7 to
+   53.9 mV over 40 samples.
+
+Comparator spread with undegenerated loads
+   Wide undegenerated loads of the same fingers spread the hysteresis to
+   23.5 to 62.0 mV (sigma 7.4 mV). The W/L 2 pair runs near moderate
+   inversion, so its lower gm/I multiplies the loads' mismatch at the input.
+   gm R near 0.5 at the trip halves it (sigma 3.0 to 3.3 mV) for about
+   20 mV of headroom.
+
+Comparator output threshold inside the ramp
+   With one 3/1 finger on the output against 40 nA while the diode carried
+   90 nA through three fingers at the trip, rx switched before the latch. A
+   DC sweep read 21.3 mV of hysteresis with 11.1 mV of offset at ff_hot. The
+   output finger now passes about twice its source current at the trip.
+
+Comparator output stage current
+   The class-A output stage (a mirror onto the latch nodes) drew nothing
+   extra with rx high but 0.24 uA more with rx low (iq 1.886 against
+   1.648 uA at tt). Separate 40 nA sources for both sides now give the same
+   current in both states (1.7117 and 1.7118 uA at tt before the limiter's
+   last change, 1.8426 and 1.8427 uA after it).
+
+Knee too close to 1.95 V for a reference 2% high
+   With R1 at 1944 um the worst knee sample read 1.944 V at vref 0.714 V,
+   and with R1 at 1925 um the clamp's cold surge read 1.9509 V at ff_hot
+   there. R1 at 1912 um brought them to 1.9315 and 1.9443 V.
+
+Clamp biased window too short
+   Shortened to 3.5 us to pay for the cold window, the biased window ended at
+   ss_cold while vrec was still falling (35.5 mV over its last 2 us, vreg at
+   1.498 V), so the run gave no figure. It is back to 6 us, read over its
+   last 3 us.
 
 Limiter knee spread
    The first limiter stacked a pfet and an nfet diode against a mirrored

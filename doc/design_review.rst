@@ -247,3 +247,98 @@ signoff/revtag.toml; both run in CI.
        (knee bench).
      - knee with 20 samples at each corner (locked row clamp_mismatch and
        project row knee_floor_mismatch).
+
+Third round
+-----------
+
+The third round was held on the design after corners, mismatch and the
+drawn core, with a clean-clone CI run. Each case was checked by a scratch
+``signoff sim`` run of the project's own benches, by the CI run's waveforms
+or by reading the netlist. Rows named below are the specification's (locked)
+or the project's own in signoff/revtag.toml; both run in CI. Records run
+outside CI through records/records.toml or a make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - At the standard's 80% depth and 0 dBm the residue keeps half the
+       port's CW swing, and vdref, charged through a switch that the residue
+       kept on, fell under venv within the delimiter: -30.4, -38.9 and
+       -27.0 mV with 3, 3 and 6 rx errors at tt, ss_cold and ff_hot.
+     - serious
+     - vdref is 0.32 of a 15 pF hold node charged through a diode and
+       discharged only by its 6 Mohm divider, and a matched diode feeds
+       venv, so vdref is 0.72 to 0.79 of venv from -14 to 0 dBm. The clamp
+       device on venv is gone. The design notes' 0.092 V for venv under the
+       residue at -8 dBm had no run behind it and is replaced by measured
+       figures.
+     - delimiter at every corner (project rows delim_errors and
+       delim_margin at 0 dBm, 80%); the demod record (design notes,
+       Demodulator; `make demod_records` for the whole set).
+   * - T2
+     - clamp's empty-store window ended with vrec still rising, so the
+       locked row read the biased window alone and the turn-on was in no
+       0 dBm run.
+     - minor
+     - clamp now starts the carrier on a cold store at 1.75 V, just below
+       the knee, with the bias off and vreg empty, and prints the peak of
+       that window and its time; vrec_max is the larger of both windows.
+       Open: vreg does not reach its window within the cold window, because
+       it follows the store to about 1.84 to 1.87 V while the bias starts
+       and then drains slowly (signoff/pending, clamp_regulator_window).
+     - clamp at every corner (locked row clamp).
+   * - T3
+     - The knee moves 2.14 V per volt of vref, so vref 2% high took the
+       worst of 60 knee samples to 1.944 V, and with vref late the limiter
+       alone holds vrec at 1.39 to 1.63 V with vreg at zero.
+     - serious
+     - The limiter's divider was moved twice (R1 1944, then 1925, then
+       1912 um) to lower the knee by about 20 mV. Every row holds for vref
+       from 0.686 to 0.714 V (knee, clamp and ldo_dc records at both ends).
+       The start-up with a late reference is recorded in part.
+     - knee with 20 samples at each corner (locked row clamp_mismatch,
+       project row knee_floor_mismatch); `make vref_records`; `make
+       late_ref` (signoff/pending, late_ref).
+   * - T4
+     - At 0.05 V of common mode the input pair left saturation at ff,
+       70 C, and the hysteresis over 40 samples fell to 0.98 to 10.6 mV.
+     - serious
+     - Input pair 8 um by 4 um, latch loads of 2 um by 1 um fingers (3:2)
+       with light source degeneration (gm R about 0.5), which leave 0.17 V
+       of drain headroom before the trip at 0.05 V. Hysteresis 38.5 to
+       53.5 mV at ss_cold and 38.7 to 53.9 mV at ff_hot there, offset sigma
+       3.15 to 3.18 mV.
+     - hyst with 40 samples (project row comp_hyst_low_cm at 0.05 V,
+       ss_cold and ff_hot; locked row comp_hyst and project row
+       comp_hyst_ff_hot at 0.26 V).
+   * - T5
+     - The class-A output stage drew 0.24 uA more with rx low (iq 1.886
+       against 1.648 uA at tt).
+     - minor
+     - Each side of the latch drives one load finger against its own
+       40 nA source from the comparator's bias, so exactly one branch
+       conducts in either state.
+     - iq in both latch states (locked row iq, project row iq_rx_low).
+   * - T6
+     - iq held vrec at the corner's supply, so at ff_hot (1.95 V) the shunt
+       conducted and the current read about 1 mA.
+     - minor
+     - iq takes the held level as vhold, and the datasheet's table holds
+       vrec at 1.8 V at every corner.
+     - iq; `make quiescent`.
+   * - T7
+     - The modulator's ibias and vreg ports reached no device and the bias
+       cell fed a floating node.
+     - noted
+     - Ports and the bias branch removed; the modulator's supply current
+       in both tx states is printed. The texts of the comparator, bias,
+       modulator, envdet and limiter drawings were moved clear of the
+       devices and inside the sheet.
+     - mod_supply (records/records.toml), `make quiescent`; gamma and rect.

@@ -144,30 +144,33 @@ def envelope_parameters(found):
     """venv's CW level and power law, and vdref's time constants and share of venv."""
     venv_cw, venv_low, fall, rise = need(found, ["venv_cw", "venv_low", "env_fall", "env_rise"], "port deck")
     a, b, c, hold_a, hold_b = need(found, ["dref_a", "dref_b", "dref_c", "dref_hold_a", "dref_hold_b"], "port deck")
-    spacing, span = need(found, ["dref_spacing", "dref_hold_span"], "port deck")
+    spacing, span, drift = need(found, ["dref_spacing", "dref_hold_span", "peak_drift_mv"], "port deck")
     if not 0 < venv_low < venv_cw:
         raise BenchError(f"port deck: venv {venv_low} V under the pulse against {venv_cw} V in CW")
+    if drift > 2:
+        raise BenchError(f"port deck: envdet's hold node moved {drift} mV in CW, so its CW level was not found")
     if not 0 < hold_b < hold_a:
         raise BenchError("port deck: vdref does not decay while the carrier is down")
     if not 0 <= a < b < c < venv_cw:
         raise BenchError("port deck: vdref does not rise toward venv in CW")
-    # vdref sits on R4 and C to ground and charges through R3 from venv. With the carrier down it
-    # decays with R4 C. In CW it moves at (venv - vdref)/(R3 C) - vdref/(R4 C), read at the middle
-    # of three equally spaced samples, which gives R3 C, the share R4/(R3 + R4) and the approach
-    # time constant (R3 || R4) C.
+    # vdref is a share of a hold node that a diode keeps at its CW level, so from empty it
+    # approaches its level along one exponential: three equally spaced samples give the time
+    # constant and the level. With the carrier down the hold node decays through the divider.
+    ratio = (c - b) / (b - a)
+    if not 0 < ratio < 1:
+        raise BenchError(f"port deck: vdref's approach ({a}, {b}, {c} V) is not one exponential")
+    track = -spacing / math.log(ratio)
+    level = b + (c - b) / (1 - ratio)
     hold = span / math.log(hold_a / hold_b)
-    slope = (c - a) / (2 * spacing)
-    charge = (venv_cw - b) / (slope + b / hold)
-    if not 0 < charge < hold:
-        raise BenchError(f"port deck: vdref's charging time constant {charge} s and hold {hold} s do not fit one divider")
-    share = 1 / (1 + charge / hold)
+    if not 0 < track < hold:
+        raise BenchError(f"port deck: vdref's approach time constant {track} s and hold {hold} s do not fit")
     return {
         "env_cw_v": venv_cw,
         "env_exponent": math.log(venv_low / venv_cw) / math.log(0.1),
         "env_fall_s": fall,
         "env_rise_s": rise,
-        "dref_ratio": share,
-        "dref_track_s": charge * share,
+        "dref_ratio": level / venv_cw,
+        "dref_track_s": track,
         "dref_hold_s": hold,
     }
 

@@ -107,43 +107,45 @@ def test_limiter_sweep_missing_or_garbled(tmp_path):
 
 # ENVELOPE
 
-def envelope_figures(charge, hold, venv=0.23):
-    """What the port deck prints for an ideal divider: vdref from zero in CW, then held from 0.14 V."""
-    share = hold / (charge + hold)
-    approach = charge * share
-    values = {f"dref_{name}": share * venv * (1 - math.exp(-t / approach))
+def envelope_figures(track, hold, share=0.75, venv=0.23, drift=0.1):
+    """What the port deck prints: vdref from zero toward its share of venv in CW, then held from 0.14 V."""
+    values = {f"dref_{name}": share * venv * (1 - math.exp(-t / track))
               for name, t in (("a", 200e-9), ("b", 400e-9), ("c", 600e-9))}
     values.update({
         "venv_cw": venv, "venv_low": 0.4 * venv, "env_fall": 180e-9, "env_rise": 50e-9,
         "dref_hold_a": 0.14, "dref_hold_b": 0.14 * math.exp(-350e-9 / hold),
-        "dref_spacing": 200e-9, "dref_hold_span": 350e-9,
+        "dref_spacing": 200e-9, "dref_hold_span": 350e-9, "peak_drift_mv": drift,
     })
     return values
 
 
-def test_envelope_parameters_of_an_ideal_divider():
-    result = model.envelope_parameters(envelope_figures(1.3e-6, 9.6e-6))
-    assert result["dref_hold_s"] == pytest.approx(9.6e-6, rel=1e-6)
-    assert result["dref_ratio"] == pytest.approx(9.6 / 10.9, abs=0.01)
-    assert result["dref_track_s"] == pytest.approx(1.3e-6 * 9.6 / 10.9, rel=0.05)
+def test_envelope_parameters_of_a_held_share():
+    result = model.envelope_parameters(envelope_figures(0.26e-6, 90e-6))
+    assert result["dref_hold_s"] == pytest.approx(90e-6, rel=1e-6)
+    assert result["dref_ratio"] == pytest.approx(0.75, rel=1e-6)
+    assert result["dref_track_s"] == pytest.approx(0.26e-6, rel=1e-6)
     assert result["env_exponent"] == pytest.approx(math.log(0.4) / math.log(0.1))
 
 
-def test_envelope_share_follows_the_divider():
-    fast = model.envelope_parameters(envelope_figures(0.65e-6, 9.6e-6))
-    slow = model.envelope_parameters(envelope_figures(2.6e-6, 9.6e-6))
-    assert fast["dref_ratio"] > 0.92 > 0.80 > slow["dref_ratio"]
+def test_envelope_share_is_read_before_vdref_settles():
+    slow = model.envelope_parameters(envelope_figures(0.8e-6, 90e-6, share=0.7))
+    assert slow["dref_ratio"] == pytest.approx(0.7, rel=1e-6)
 
 
 def test_envelope_refuses_a_rising_hold():
-    found = envelope_figures(1.3e-6, 9.6e-6)
+    found = envelope_figures(0.26e-6, 90e-6)
     found["dref_hold_b"] = 0.15
     with pytest.raises(model.BenchError):
         model.envelope_parameters(found)
 
 
+def test_envelope_refuses_an_unsettled_hold_node():
+    with pytest.raises(model.BenchError):
+        model.envelope_parameters(envelope_figures(0.26e-6, 90e-6, drift=5))
+
+
 def test_envelope_needs_every_figure():
-    found = envelope_figures(1.3e-6, 9.6e-6)
+    found = envelope_figures(0.26e-6, 90e-6)
     del found["env_rise"]
     with pytest.raises(model.BenchError):
         model.envelope_parameters(found)

@@ -2,8 +2,9 @@ model port: loaded RF port with vrec held, for the model's rectifier, envelope a
 .param pav_dbm = -8
 .param pav_low_dbm = -14
 .param vclamp = 1.87
-* 50 ps as in the whole-circuit benches that the model is compared with. At tt, rect's 15 ps read
-* 3.5 to 9% more current at -8 dBm between 1.4 and 3.0 V, and the same at -14 dBm.
+* 50 ps (also in the CW runs of the control section) as in the whole-circuit benches that the model
+* is compared with. At tt, rect's 15 ps read 3.5 to 9% more current at -8 dBm between 1.4 and
+* 3.0 V, and the same at -14 dBm.
 .param max_step = 50p
 
 .include bench/antenna.inc
@@ -25,9 +26,12 @@ rtx tx_drive tx 5k
 vreg vreg 0 {vreg}
 
 * Same start as rect: no operating point, because the varactor model overflows from zero.
-* vdref starts empty, so that its approach to venv gives its time constant and its share of venv.
+* The envelope nodes start at their CW levels, found by the control section, except vdref,
+* which starts empty so that its approach gives its time constant and its share of venv.
+.param vrect_start = 1 fast_start = 0.7 peak_start = 0.6 venv_start = 0.25 vdref_start = 0
 .ic v(xmod.drive)={vclamp} v(xmod.w1)={vclamp} v(xmod.w2)={vclamp} v(xmod.mid)={vclamp/2}
-+ v(xmod.g1)={vclamp/2} v(xmod.g2)={vclamp/2} v(xmod.g3)={vclamp/2} v(venv)=0.25 v(vdref)=0
++ v(xmod.g1)={vclamp/2} v(xmod.g2)={vclamp/2} v(xmod.g3)={vclamp/2} v(xenv.vrect)={vrect_start}
++ v(xenv.fast)={fast_start} v(xenv.peak)={peak_start} v(venv)={venv_start} v(vdref)={vdref_start}
 
 * CARRIER
 * The two power levels sit on nodes, so that the control section can print them.
@@ -44,10 +48,52 @@ vhold vrec 0 pwl(0 {vclamp} 1900n {vclamp} 1910n 2.6 2100n 2.6 2110n 3.0 2300n 3
 + 2860n 1.4 2870n 2.2 3100n 2.2)
 
 .save v(power_high) v(power_low) v(rfp) v(rfn) i(vprobe_p) v(vrec) i(vhold) v(venv) v(vdref)
++ v(xenv.vrect) v(xenv.fast) v(xenv.peak)
 .tran 5p 3100n 0 {max_step} uic
 
 .control
+* CW LEVELS
+* peak settles over microseconds through its diode, so short runs of CW with tx low find its
+* level first: each measures the slope of peak, and the next starts where the last two slopes
+* extrapolate to zero.
+let pass = 0
+let peak_level = 0
+let slope = 0
+while pass < 4
+  reset
+  tran 5p 0.5u 0 50p uic
+  meas tran peak_early find v(xenv.peak) at=0.2u
+  meas tran peak_late find v(xenv.peak) at=0.5u
+  let last = length(time) - 1
+  let vrect_level = v(xenv.vrect)[$&last]
+  let fast_level = v(xenv.fast)[$&last]
+  let venv_level = v(venv)[$&last]
+  let peak_previous = peak_level
+  let slope_previous = slope
+  let peak_level = (peak_early + peak_late)/2
+  let slope = (peak_late - peak_early)/0.3e-6
+  let peak_next = fast_level - 0.1
+  if pass eq 1
+    let peak_next = fast_level - 0.04
+  end
+  if pass > 1
+    let peak_next = peak_level - slope*(peak_level - peak_previous)/(slope - slope_previous)
+  end
+  echo "CW run $&pass: peak $&peak_level slope $&slope V/s, next $&peak_next"
+  alterparam vrect_start = $&vrect_level
+  alterparam fast_start = $&fast_level
+  alterparam peak_start = $&peak_next
+  alterparam venv_start = $&venv_level
+  let pass = pass + 1
+end
+* the windows below name the frame's plot tran1
+destroy all
+reset
 run
+meas tran peak_start_level find v(xenv.peak) at=0.2u
+meas tran peak_end_level find v(xenv.peak) at=0.6u
+let peak_drift = abs(peak_end_level - peak_start_level)*1e3
+echo "peak_drift_mv = $&peak_drift"
 set wr_singlescale
 set wr_vecnames
 
@@ -90,8 +136,9 @@ let t_c = 3*spacing
 meas tran dref_a find v(vdref) at=$&spacing
 meas tran dref_b find v(vdref) at=$&t_b
 meas tran dref_c find v(vdref) at=$&t_c
-meas tran dref_hold_a find v(vdref) at=$&hold_from
-meas tran dref_hold_b find v(vdref) at=$&hold_to
+* vdref is still approaching its level in the pulse, so its hold is read on the hold node
+meas tran dref_hold_a find v(xenv.peak) at=$&hold_from
+meas tran dref_hold_b find v(xenv.peak) at=$&hold_to
 let hold_span = hold_to - hold_from
 echo "dref_spacing = $&spacing"
 echo "dref_hold_span = $&hold_span"

@@ -97,12 +97,12 @@ made outside CI that miss, a crossing of stress_max and the delimiter at
 | Cell | Ports | Function |
 |---|---|---|
 | rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling; drawn in Magic and simulated from its extraction |
-| limiter | vrec vref vss | 0.39 of vrec against vref in an nfet pair with a 2.2 Mohm load, driving a 100 um by 0.3 um NMOS shunt through a 1:100 diode mirror; self-biased from vrec |
-| bias | vrec vss ibias_ldo ibias_comp ibias_mod | Subthreshold beta multiplier with a capacitive kick and a static start path that cuts itself off |
+| limiter | vrec vref vss | 0.405 of vrec against vref in an nfet pair with a 2.2 Mohm load, driving a 100 um by 0.3 um NMOS shunt through a 1:100 diode mirror; self-biased from vrec |
+| bias | vrec vss ibias_ldo ibias_comp | Subthreshold beta multiplier with a capacitive kick and a static start path that cuts itself off |
 | ldo | vrec vref ibias vreg vss | NMOS-input OTA with lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, 2:1 poly divider |
-| envdet | rfp rfn venv vdref vss | Small rectifier into an RC for venv; vdref a tap of venv whose charging path opens when the carrier falls |
-| comp | inp inn ibias rx vreg vss | PMOS-input subthreshold comparator with a degenerated cross-coupled load for hysteresis |
-| modulator | rfp rfn tx ibias vrec vreg vss | Four cap_var_lvt accumulation varactors in series across the port between two MIMs, gates at vrec/2, wells switched between vrec and 0 from tx by an inverter on vrec |
+| envdet | rfp rfn venv vdref vss | Small rectifier into two matched diodes: venv a share of one diode's output, vdref a share of a 15 pF hold node charged through the other and discharged in about 90 us |
+| comp | inp inn ibias rx vreg vss | PMOS-input subthreshold comparator with a lightly degenerated cross-coupled load for hysteresis, deciding from 0.02 to 0.5 V of common mode; output stage against its own current sources, so it draws alike in both states |
+| modulator | rfp rfn tx vrec vss | Four cap_var_lvt accumulation varactors in series across the port between two MIMs, gates at vrec/2, wells switched between vrec and 0 from tx by an inverter on vrec |
 | revtag | rfp rfn vrec vreg vref tx rx vss | Top level in design/revtag.spice, with the 500 pF store and 100 pF on vreg |
 
 Leaf cells are xschem schematics in design/, drawn with wires and the kit's
@@ -230,6 +230,10 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make frame_source` | the whole front end through the reader frame with tx from a source and rx decoded in Python, at tt | |
 | `make long_frame` | the whole front end with its logic through a delimiter and 16 data-0 symbols at ss_cold (about 100 CPU-minutes on one thread) | doc/design_notes.rst |
 | `make sensitivity` | rect on the extracted core from -17 to -7 dBm at each corner, finer near 1.6 V (about 2.5 CPU-hours; J sets the cores) | doc/design_notes.rst, doc/datasheet.rst |
+| `make quiescent` | iq at vrec 1.8 V in both latch states and the modulator's supply current in both tx states, at each corner | doc/datasheet.rst |
+| `make demod_records` | demod at -8, -4 and 0 dBm with 80, 90 and 100% depth and at -11 dBm with 90%, at each corner (about 20 CPU-minutes a run) | doc/design_notes.rst |
+| `make vref_records` | knee and clamp at vref 0.714 V and ldo_dc at 0.686 and 0.714 V, at each corner | doc/design_notes.rst, doc/datasheet.rst |
+| `make late_ref` | the whole front end from an empty store with vref ramped in after vrec passes 1 V, at 0 and -8 dBm at each corner (about 3 CPU-hours a run) | doc/design_notes.rst |
 | `make datasheet` | the datasheet's curves from the recorded runs in build/records, making any that is missing | doc/*.png |
 
 ## Benches
@@ -254,14 +258,17 @@ bias and the regulator from bench/seed.inc.
 | logic_flow | tag_logic through the stock OpenROAD flow (sky130hd), timed at ss_n40C_1v35 and ff_n40C_1v56 with a 5% derate | setup and hold slack at each corner, route_violations |
 | gamma | revtag, tx low then tx high | dgamma |
 | stress | revtag at 0 dBm, vrec held at the corner's supply, tx low and high | largest terminal-pair voltage of the modulator's, rectifier's and envdet's devices |
-| clamp | revtag at 0 dBm from an empty store, then from the biased state | vrec_max |
+| clamp | revtag at 0 dBm onto a store at 1.75 V with the bias off, then from the biased state | vrec_max, vrec_cold_peak, t_cold_peak_us, vreg_cold_end |
 | onset | revtag at 0 dBm from the biased state, 0.5 uA on vreg | vreg_onset_min, vreg_onset_max |
 | knee | limiter and bias, 300 uA fed into vrec, 20 mismatch samples | knee_v |
 | limiter_loop | limiter with the store, closed-loop response from vref to the divider tap | pm_deg, gm_db |
 | ldo_dc | bias and ldo, load 0.5 to 5 uA, 20 mismatch samples | vout_min, vout_max |
 | ldo_loop | bias and ldo, closed-loop response from vref to the divider tap | pm_deg, gm_db |
 | startup | revtag, vrec ramped from zero, or restarted from a store at 0.65 V fed 15 uA | t_ready_us |
-| iq | revtag, vrec held, no carrier, vreg free | iq_ua |
-| hyst | comp biased from the bias cell on a slow triangle, 40 mismatch samples at ss_cold and at ff_hot | hyst_mv, offset_mv, delay_us |
+| iq | revtag, vrec held at vhold, no carrier, vreg free, both latch states | iq_ua, iq_rx_low_ua |
+| hyst | comp biased from the bias cell on a slow triangle, 40 mismatch samples at ss_cold and at ff_hot, at 0.26 and 0.05 V of common mode | hyst_mv, offset_mv, delay_us |
+| delimiter | envdet, comp and bias through the antenna with the rectifier and modulator on the port, store held, from settled CW levels through a 12.5 us delimiter and the carrier's return (0 dBm, 80% depth in its rows) | errors, margin_mv |
+| mod_supply (records) | modulator alone, vrec held at vhold, both tx states | supply current |
+| late_ref (records) | revtag from an empty store, vref ramped in after vrec passes 1 V | vrec_peak, t_ready_us |
 | demod (records) | envdet, comp and bias through the antenna across a delimiter and data-0 symbols | rx_errors, delim_margin_mv |
 | wake (records) | revtag from an empty store at -8 dBm | t_wake_us |
