@@ -18,14 +18,16 @@ vtx tx 0 0
 crx rx 0 5f
 
 * COLD START
-* With cold = 1 the operating point has the bias core off (its diode and start node at zero, its
-* PMOS gates at the store) and vreg shorted to ground, and both are let go 2 ns into the run. The
-* same lines hold the bias at its seeds when cold = 0.
+* With cold = 1 switches hold the bias core off in the operating point (its diode and start node
+* at zero, its PMOS gates at the store) and vreg at ground, and let go 2 ns into the run. With
+* cold = 0 they stay open and the operating point is free, from the seeds alone. Fixing the
+* bias nodes by .ic in the biased case instead left vreg climbing to 1.7 V at ss_cold.
 vhold hold 0 pwl(0 {cold} 1n {cold} 2n 0)
-shold vreg 0 hold 0 vreg_hold
-.model vreg_hold sw vt=0.5 vh=0.1 ron=10 roff=1e13
-.ic v(xtag.xbias.nd)={0.47*(1 - cold)} v(xtag.xbias.nk)={vrec_start - 0.39*(1 - cold)}
-.ic v(xtag.xbias.start)=0
+shold vreg 0 hold 0 cold_hold
+sdiode xtag.xbias.nd 0 hold 0 cold_hold
+sstart xtag.xbias.start 0 hold 0 cold_hold
+sgates xtag.xbias.nk vrec hold 0 cold_hold
+.model cold_hold sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 .include bench/seed.inc
 .ic v(vrec)={vrec_start}

@@ -448,12 +448,12 @@ Changes from the published design
   direct plus indirect Miller compensation. A capacitor onto the pass gate
   pinned the gate to vreg, so vreg followed the store down through a reader
   pulse (1.3455 V at tt). Through the cascode the gate follows vrec instead.
-- The limiter compares 0.39 of vrec with vref in an nfet pair and drives a
+- The limiter compares 0.405 of vrec with vref in an nfet pair and drives a
   100 um shunt through a 1:100 diode mirror. The published limiter senses
   vrec with a device stack. A stack's knee moved with threshold and
   temperature, and a PTAT-compensated stack spread from 1.70 to 2.13 V over
   mismatch, against a 1.6 to 1.95 V window. The knee now rests on vref and
-  a resistor ratio, so it moves 2.5 V per volt of vref.
+  a resistor ratio, so it moves 2.14 V per volt of vref.
 - The modulator is four cap_var_lvt accumulation varactors in series across
   the port between two MIMs, so that each sees a quarter of the carrier.
   Their gates sit at vrec/2 and their wells are switched between vrec and 0

@@ -951,8 +951,11 @@ and 16 data-0 symbols) at 0.5 and 5 uA, and the wake from an empty store at
 1.688 V at 5 uA. The wake took 56.5 us on the model
 against 48.4 us on transistors (make wake, tt), 17% slow; with each corner's
 parameters it took 70.0 us at ss_cold and 45.2 us at ff_hot against 59.8 and
-36.9 us. The model's venv law comes from one 90% pulse at -8 dBm, so it
-decodes at 0 dBm where the transistors lose the delimiter at ff_hot.
+36.9 us. Those records were made with the first envdet, whose threshold was
+a decaying tap of venv. The model's venv law comes from one 90% pulse at
+-8 dBm. Its vdref is now the present envdet's held share of venv (0.755 of
+venv at tt, approach 0.36 us, hold 82 us, model bench of the commit that
+records it), and the model records were not made again with it.
 
 Logic
 -----
@@ -1128,11 +1131,15 @@ Knee too close to 1.95 V for a reference 2% high
    and with R1 at 1925 um the clamp's cold surge read 1.9509 V at ff_hot
    there. R1 at 1912 um brought them to 1.9315 and 1.9443 V.
 
-Clamp biased window too short
-   Shortened to 3.5 us to pay for the cold window, the biased window ended at
-   ss_cold while vrec was still falling (35.5 mV over its last 2 us, vreg at
-   1.498 V), so the run gave no figure. It is back to 6 us, read over its
-   last 3 us.
+Clamp's biased window from pinned bias nodes
+   The first cold-window deck fixed the bias core's nodes by .ic in both
+   windows. In the biased window at ss_cold that left vreg climbing to
+   1.498 V at 3.5 us and 1.708 V at 6 us with vrec rippling 36 to 49 mV, so
+   the run gave no figure. The same window with the bias seeded by nodesets
+   alone (the earlier deck's form) read vreg 1.4055 V and vrec settled at
+   1.8699 V on the same circuit (scratch run). Switches now hold the bias off
+   and vreg at ground in the cold window only, and the biased window is back
+   to 6 us, read over its last 3 us.
 
 Limiter knee spread
    The first limiter stacked a pfet and an nfet diode against a mirrored
