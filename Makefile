@@ -11,7 +11,7 @@ CROSSING_BENCHES := rect stress clamp knee ldo_dc ldo_loop limiter_loop startup 
 J ?=
 JOBS := $(if $(J),-j $(J))
 
-.PHONY: all netlists layout layout_png sim signoff test crossings wake long_frame sensitivity datasheet model model_params model_records logic flow frame_source quiescent demod_records vref_records late_ref clean
+.PHONY: all netlists layout layout_png sim signoff test crossings wake long_frame sensitivity datasheet model model_params model_records logic flow frame_source quiescent demod_records vref_records late_ref clamp_rail clean
 
 all: netlists
 
@@ -24,12 +24,18 @@ build/netlist/%.spice: design/%.sch
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Magic writes the generated kit cells beside the top cell, into its working folder
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/rectifier.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/layout/rectifier.mag || { echo "no layout, see build/layout/magic.log"; exit 1; }
+layout: build/layout/rectifier.mag
+
+# Magic writes the generated kit cells beside the top cell, into its working folder. The
+# folder is built aside and moved in whole, and only when the script is newer, so a run
+# that another target started meanwhile never reads it half written.
+build/layout/rectifier.mag: layout/rectifier.tcl
+	@mkdir -p build
+	@set -e; new=$$(mktemp -d build/layout.XXXXXX); \
+	(cd $$new && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/rectifier.tcl > magic.log 2>&1 < /dev/null) || { echo "magic failed, see $$new/magic.log"; exit 1; }; \
+	test -s $$new/rectifier.mag || { echo "no layout, see $$new/magic.log"; exit 1; }; \
+	rm -rf build/layout && mv $$new build/layout
 
 # the GDS that signoff extract writes, after it has matched the layout
 layout_png: netlists layout
@@ -71,6 +77,10 @@ demod_records: netlists layout
 vref_records: netlists layout
 	signoff sim $(CONFIG) knee clamp $(JOBS) --corner tt,ss_cold,ff_hot --at vref_v=0.714 --out build/records/vref_high
 	signoff sim $(CONFIG) ldo_dc $(JOBS) --corner tt,ss_cold,ff_hot --at vref_v=0.686,0.714 --out build/records/vref_ldo
+
+# clamp's cold window run on for 70 us, until the regulator is in its window
+clamp_rail: netlists layout
+	signoff sim records/records.toml clamp_rail $(JOBS) --corner tt,ss_cold,ff_hot --at tcold=7e-05 --out build/records/clamp_rail
 
 # start-up from an empty store with the reference arriving after vrec
 late_ref: netlists layout

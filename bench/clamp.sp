@@ -59,6 +59,12 @@ echo "t_cold_peak_us = $&t_peak_cold"
 echo "vrec_cold_end = $&cold_latest"
 echo "vrec_cold_creep_mv = $&cold_creep"
 echo "vreg_cold_end = $&cold_vreg"
+* the regulator: the last time vreg was outside 1.35 to 1.45 V, and whether it ended inside
+let rail_out = (v(vreg) lt 1.35) or (v(vreg) gt 1.45)
+let t_rail = vecmax(time*rail_out)*1e6
+let rail_in = 1 - rail_out[last]
+echo "t_cold_rail_us = $&t_rail"
+echo "vreg_cold_in_window = $&rail_in"
 
 * BIAS RUNNING
 * The operating point holds vrec at 1.8 V with the bias and regulator running,

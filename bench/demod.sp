@@ -58,13 +58,18 @@ venvelope env 0 pwl(0 1 {lead_in - edge/2} 1 {lead_in + edge/2} {low}
 * The bias core starts running, the latch starts with rx high and the envelope nodes at
 * their CW levels. peak settles in several microseconds, so short runs of CW alone find its
 * level first: each measures the slope of peak, and the next starts where the last two
-* slopes extrapolate to zero. Each run ends before the envelope first falls.
+* slopes extrapolate to zero. Each run ends before the envelope first falls. The latch's
+* nodes and rx also start each run where the last one left them: from x2 at 0.4 V alone,
+* the output stage began low at ss_cold.
 .param vrect_start = 1 fast_start = 0.8 peak_start = 0.75 venv_start = 0.3 vdref_start = 0.25
+.param x1_start = 0 x2_start = 0.4 out_start = 0 rx_start = {vreg}
 .nodeset v(xbias.nd)=0.47 v(xbias.nk)=1.4
-.ic v(xcomp.x1)=0 v(xcomp.x2)=0.4 v(xenv.vrect)={vrect_start} v(xenv.fast)={fast_start}
+.ic v(xcomp.x1)={x1_start} v(xcomp.x2)={x2_start} v(xcomp.net7)={out_start} v(rx)={rx_start}
++ v(xenv.vrect)={vrect_start} v(xenv.fast)={fast_start}
 + v(xenv.peak)={peak_start} v(venv)={venv_start} v(vdref)={vdref_start}
 
 .save v(env) v(venv) v(vdref) v(rx) v(vreg) v(xenv.vrect) v(xenv.fast) v(xenv.peak)
++ v(xcomp.x1) v(xcomp.x2) v(xcomp.net7)
 * Largest step 50 ps: 100 ps moved vdref_offset_mv by 2 mV and the margin by 1 mV at tt,
 * and saved only 16% of the run
 .tran 10n {stop} 0 50p
@@ -84,6 +89,10 @@ while pass < 5
   let fast_level = v(xenv.fast)[$&last]
   let venv_level = v(venv)[$&last]
   let vdref_ratio = v(vdref)[$&last]/v(xenv.peak)[$&last]
+  let x1_level = v(xcomp.x1)[$&last]
+  let x2_level = v(xcomp.x2)[$&last]
+  let out_level = v(xcomp.net7)[$&last]
+  let rx_level = v(rx)[$&last]
   let peak_previous = peak_level
   let slope_previous = slope
   let peak_level = (peak_early + peak_late)/2
@@ -104,6 +113,10 @@ while pass < 5
   alterparam peak_start = $&peak_next
   alterparam venv_start = $&venv_level
   alterparam vdref_start = $&vdref_next
+  alterparam x1_start = $&x1_level
+  alterparam x2_start = $&x2_level
+  alterparam out_start = $&out_level
+  alterparam rx_start = $&rx_level
   let pass = pass + 1
 end
 

@@ -25,7 +25,7 @@ rhold hold vrec {rhold}
 .save v(vrec) v(tx)
 + v(xtag.xrect.a1) v(xtag.xrect.b1) v(xtag.xrect.v1) v(xtag.xrect.a2) v(xtag.xrect.b2)
 + v(xtag.xrect.v2) v(xtag.xrect.a3) v(xtag.xrect.b3)
-+ v(xtag.xenv.a) v(xtag.xenv.b) v(xtag.xenv.vrect) v(xtag.venv) v(xtag.xenv.sw) v(xtag.vdref)
++ v(xtag.xenv.a) v(xtag.xenv.b) v(xtag.xenv.vrect) v(xtag.venv) v(xtag.xenv.fast) v(xtag.xenv.peak) v(xtag.vdref)
 + v(xtag.xmod.g1) v(xtag.xmod.g2) v(xtag.xmod.g3) v(xtag.xmod.w1) v(xtag.xmod.w2) v(xtag.xmod.drive)
 .tran 10n 3.6u 0.5u 50p
 
@@ -42,7 +42,7 @@ meas tran vrec_min min v(vrec) from=0.6u to=3.6u
 wrdata stress.txt v(vrec) v(tx)
 + v(xtag.xrect.a1) v(xtag.xrect.b1) v(xtag.xrect.v1) v(xtag.xrect.a2) v(xtag.xrect.b2)
 + v(xtag.xrect.v2) v(xtag.xrect.a3) v(xtag.xrect.b3)
-+ v(xtag.xenv.a) v(xtag.xenv.b) v(xtag.xenv.vrect) v(xtag.venv) v(xtag.xenv.sw) v(xtag.vdref)
++ v(xtag.xenv.a) v(xtag.xenv.b) v(xtag.xenv.vrect) v(xtag.venv) v(xtag.xenv.fast) v(xtag.xenv.peak) v(xtag.vdref)
 + v(xtag.xmod.g1) v(xtag.xmod.g2) v(xtag.xmod.g3) v(xtag.xmod.w1) v(xtag.xmod.w2) v(xtag.xmod.drive)
 .endc
 .end

@@ -136,11 +136,14 @@ held at 1.8 V with the bias and regulator seeded (the biased window, 6 us).
 vrec_max is the larger of the two peaks, and the deck prints the cold peak
 and its time. In the cold window vreg shares the store's charge, and both
 rise at about 0.25 V/us until the pass device lets go, so the shunt meets the
-whole current at once: vrec peaked at 1.910 V at tt with R1 1925 um and at
-1.9144 V at ff_hot with R1 1912 um, 30 to 42 mV over its settled level. vreg
-follows the store to 1.84 to 1.87 V while the bias starts and then drains at
-about 7 mV/us, so it is still above its window at the end of the cold window
-(signoff/pending, clamp_regulator_window).
+whole current at once. With R1 1912 um vrec peaked at 1.897 V at 2.09 us
+(ss_cold), 1.9049 V at 1.87 us (tt) and 1.9144 V at 1.68 us (ff_hot), 27 to
+42 mV over the 1.870 to 1.872 V where it ended the window; the biased window
+peaked at 1.887 to 1.889 V with vreg at 1.406 to 1.412 V (`signoff sim
+signoff/revtag.toml clamp --corner ss_cold,tt,ff_hot`, the deck of this
+commit). vreg follows the store to 1.835 to 1.858 V while the bias starts and
+then drains slowly, so it is still above its window at the end of the cold
+window (signoff/pending, clamp_regulator_window).
 
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg at
 zero, so the reference must run from vrec and start while vrec is below about
@@ -258,7 +261,8 @@ about 0.53 uA at 0 dBm and 0.33 uA at -8 dBm, and holds 8160 um of
 The delimiter bench starts the envelope nodes at their CW levels. peak
 settles in several microseconds, so the deck first runs 0.5 us of CW five
 times: each run measures peak's slope, and the next starts where the last
-two slopes extrapolate to zero. The frame then runs 1 us of CW, the
+two slopes extrapolate to zero, with the latch's nodes and rx also started
+where the last run left them. The frame then runs 1 us of CW, the
 delimiter and 1.5 us of the carrier's return, and the deck prints an error
 instead of its figures unless peak moved under 1 mV in the last 0.5 us of
 CW with rx high and venv above vdref. The demod deck starts the same way.
@@ -1095,6 +1099,26 @@ Delimiter lost near the reader
    divider (about 90 us), matched to a diode in venv's path, and the clamp
    is gone. A first hold diode of L 0.35 um leaked 158 nA at ff, 70 C and
    left 22.3 mV of margin at ff_hot; L 1 um holds its leak to a few nA.
+
+Latch started between its states in the delimiter bench
+   The clean-clone CI run of the commit before this one counted one rx error
+   in the delimiter bench at ss_cold (0 dBm, 80% depth) with 112.3 mV of
+   margin. The deck started each CW pass with only the latch's x2 set, at
+   0.4 V. The output stage (the device gated by x2, its drain and the
+   inverter to rx) then began low at ss_cold, and rx rose 0.3 us into the
+   frame, which the count read as an added edge. The latch's nodes, the
+   output stage's drain and rx now start each pass where the last one left
+   them, as the envelope nodes do, and the demod deck starts the same way.
+   The rerun counted no error at tt, ss_cold and ff_hot, with margins of
+   93.6, 112.3 and 64.3 mV (`signoff sim signoff/revtag.toml delimiter
+   --corner tt,ss_cold,ff_hot`).
+
+Stress bench saved a node that envdet no longer has
+   The same CI run failed stress_max at every corner: the deck saved
+   envdet's switch node, which the new envdet does not have, so ngspice
+   stopped with no such vector. The deck now saves envdet's fast and hold
+   nodes in its place; stress at tt then read 1.808 V at most
+   (`signoff sim signoff/revtag.toml stress --corner tt`).
 
 Comparator headroom at low common mode
    rx rises as venv climbs back through vdref near 0.05 V. There the 16 um

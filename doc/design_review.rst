@@ -291,9 +291,10 @@ outside CI through records/records.toml or a make target.
        the knee, with the bias off and vreg empty, and prints the peak of
        that window and its time; vrec_max is the larger of both windows.
        Open: vreg does not reach its window within the cold window, because
-       it follows the store to about 1.84 to 1.87 V while the bias starts
+       it follows the store to about 1.84 to 1.86 V while the bias starts
        and then drains slowly (signoff/pending, clamp_regulator_window).
-     - clamp at every corner (locked row clamp).
+     - clamp at every corner (locked row clamp); `make clamp_rail` runs
+       the cold window for 70 us.
    * - T3
      - The knee moves 2.14 V per volt of vref, so vref 2% high took the
        worst of 60 knee samples to 1.944 V, and with vref late the limiter

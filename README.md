@@ -233,6 +233,7 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make quiescent` | iq at vrec 1.8 V in both latch states and the modulator's supply current in both tx states, at each corner | doc/datasheet.rst |
 | `make demod_records` | demod at -8, -4 and 0 dBm with 80, 90 and 100% depth and at -11 dBm with 90%, at each corner (about 20 CPU-minutes a run) | doc/design_notes.rst |
 | `make vref_records` | knee and clamp at vref 0.714 V and ldo_dc at 0.686 and 0.714 V, at each corner | doc/design_notes.rst, doc/datasheet.rst |
+| `make clamp_rail` | clamp's cold window (0 dBm onto a store at 1.75 V, bias off, vreg empty) run on for 70 us, until the regulator is in its window, at each corner (about 45 CPU-minutes a run) | doc/design_notes.rst |
 | `make late_ref` | the whole front end from an empty store with vref ramped in after vrec passes 1 V, at 0 and -8 dBm at each corner (about 3 CPU-hours a run) | doc/design_notes.rst |
 | `make datasheet` | the datasheet's curves from the recorded runs in build/records, making any that is missing | doc/*.png |
 
@@ -269,6 +270,7 @@ bias and the regulator from bench/seed.inc.
 | hyst | comp biased from the bias cell on a slow triangle, 40 mismatch samples at ss_cold and at ff_hot, at 0.26 and 0.05 V of common mode | hyst_mv, offset_mv, delay_us |
 | delimiter | envdet, comp and bias through the antenna with the rectifier and modulator on the port, store held, from settled CW levels through a 12.5 us delimiter and the carrier's return (0 dBm, 80% depth in its rows) | errors, margin_mv |
 | mod_supply (records) | modulator alone, vrec held at vhold, both tx states | supply current |
+| clamp_rail (records) | clamp with its cold window 70 us long | vrec_max, t_cold_rail_us, vreg_cold_in_window |
 | late_ref (records) | revtag from an empty store, vref ramped in after vrec passes 1 V | vrec_peak, t_ready_us |
 | demod (records) | envdet, comp and bias through the antenna across a delimiter and data-0 symbols | rx_errors, delim_margin_mv |
 | wake (records) | revtag from an empty store at -8 dBm | t_wake_us |
