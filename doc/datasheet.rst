@@ -94,7 +94,7 @@ low), and eight crossings between them are recorded in doc/crossings.rst.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit aac3fe5
+Every figure below comes from the clean-clone CI run of commit 09f497d
 (signoff's own table, SIGNOFF PASS). "Schematic" means the leaf cells'
 schematic netlists with estimated wire loads, with the rectifier core from
 its extracted layout wherever the bench holds it. "Extracted" marks the
@@ -112,12 +112,12 @@ those transistors.
      - From
    * - Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core
      - at least 1.6 V
-     - 3.1812 V
+     - 3.1696 V
      - ff_hot
      - extracted
    * - Rectified output into 10 uA at -11 dBm available, extracted rectifier core
      - at least 1.6 V
-     - 2.482 V
+     - 2.4674 V
      - ff_hot pav_dbm=-11
      - extracted, stretch row
    * - Regulated output, lowest over loads of 0.5 to 5 uA
@@ -132,13 +132,13 @@ those transistors.
      - schematic
    * - Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
      - at least 1.35 V
-     - 1.3979 V
-     - ss_cold sample 15
+     - 1.3957 V
+     - ss_cold sample 3
      - schematic
    * - Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
      - at most 1.45 V
-     - 1.4176 V
-     - ff_hot sample 5
+     - 1.4184 V
+     - ff_hot sample 20
      - schematic
    * - LDO loop phase margin over the load range
      - at least 45 deg
@@ -147,42 +147,42 @@ those transistors.
      - schematic
    * - Regulated output through a 3.1 us reader pulse at -8 dBm, lowest
      - at least 1.35 V
-     - 1.386 V
-     - ss_cold iload=0.5u
+     - 1.3915 V
+     - ss_cold iload=5u
      - schematic
    * - Regulated output through a 3.1 us reader pulse at -8 dBm, highest
      - at most 1.45 V
-     - 1.4248 V
+     - 1.4225 V
      - ff_hot iload=5u
      - schematic
    * - Rectified node at 0 dBm available with the logic unloaded
      - at most 1.95 V
-     - 1.9094 V
+     - 1.9144 V
      - ff_hot
      - schematic
    * - Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner
      - at most 1.95 V
-     - 1.9137 V
-     - ff_hot sample 17
+     - 1.9013 V
+     - ff_hot sample 6
      - schematic
    * - Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V
      - at most 100 us
-     - 82.113 us
+     - 81.261 us
      - ss_cold tramp=1u
      - schematic
    * - Front-end quiescent current, logic unloaded, no data
      - at most 2 uA
-     - 1.6483 uA
+     - 1.8426 uA
      - tt
      - schematic
    * - Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples
      - at least 20, at most 80 mV
-     - 38.398 mV
-     - ss_cold sample 16
+     - 39.266 mV
+     - ss_cold sample 26
      - schematic
    * - Reflection coefficient difference between data states at -8 dBm, abs(G1 - G2)
      - at least 0.2
-     - 0.33906
+     - 0.33705
      - ss_cold
      - schematic
    * - Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical
@@ -197,7 +197,7 @@ those transistors.
      - schematic
    * - Rectified output of the model against the transistors at -8 dBm, into 10 uA
      - at most 60 mV
-     - 3.566 mV
+     - 1.635 mV
      - ff_hot
      - model against schematic
    * - Self-checking logic bench around the model, failed checks
@@ -237,12 +237,12 @@ those transistors.
      - routed logic (OpenROAD)
    * - Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner
      - at least 1.65 V
-     - 1.8877 V
+     - 1.874 V
      - ss_cold sample 8
      - schematic
    * - Limiter loop phase margin at 100 and 300 uA of shunt current
      - at least 45 deg
-     - 48.875 deg
+     - 49.599 deg
      - ss_cold ishunt=300u
      - schematic
    * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest
@@ -252,28 +252,48 @@ those transistors.
      - schematic
    * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest
      - at most 1.45 V
-     - 1.411 V
+     - 1.4106 V
      - ff_hot
      - schematic
    * - Rectified node through the reader frame at -8 dBm, highest
      - at most 1.95 V
-     - 1.8753 V
-     - ss_cold iload=0.5u
+     - 1.87 V
+     - tt iload=0.5u
      - schematic
    * - Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V
      - at most 200 us
-     - 94.501 us
+     - 93.947 us
      - ss_cold restart=1 tramp=1u
      - schematic
    * - Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states
      - at most 1.95 V
-     - 1.9453 V
+     - 1.9428 V
      - ff_hot
      - schematic
    * - Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples
      - at least 20, at most 80 mV
-     - 37.346 mV
-     - ff_hot sample 16
+     - 41.667 mV
+     - ff_hot sample 26
+     - schematic
+   * - Untrimmed comparator hysteresis at a common mode of 0.05 V, 40 fixed-seed mismatch samples
+     - at least 20, at most 80 mV
+     - 38.467 mV
+     - ss_cold vcm=0.05 sample 26
+     - schematic
+   * - Front-end quiescent current with rx low, logic unloaded, no data
+     - at most 2 uA
+     - 1.8427 uA
+     - tt
+     - schematic
+   * - rx edges missed or added across a 12.5 us delimiter of 80% depth at 0 dBm, from CW
+     - at most 0 count
+     - 0 count
+     - tt depth=0.8 pav_dbm=0
+     - schematic
+   * - vdref above venv at the end of a 12.5 us delimiter of 80% depth at 0 dBm, at least three offset sigmas of the comparator
+     - at least 10.5 mV
+     - 64.302 mV
+     - ff_hot depth=0.8 pav_dbm=0
      - schematic
 
 Reference
@@ -368,7 +388,7 @@ Reader frame
 .. image:: frame.png
 
 The whole front end with its logic at tt and -8 dBm with 5 uA on vreg
-(bench frontend, in the clean-clone CI run of commit aac3fe5): the
+(bench frontend, in the clean-clone CI run of commit 09f497d): the
 delimiter, two data-0 symbols and the logic's FM0 reply (1, 0). The logic
 recovered the delimiter and both data-0 symbols. vreg carries the 2.56 MHz
 clock's 2 pC steps, and vrec droops through each reader pulse and recovers
@@ -380,9 +400,11 @@ Wake from an empty store
 .. image:: wake.png
 
 The model from an empty store at tt and -8 dBm with 1 uA on vreg
-(`make model_records`). The dashed line marks where vreg entered its window
-and stayed there on transistors, 48.4 us, in the whole front end's own run
-(`make wake`, bench wake at tt). The model is 17% slower there, 56.5 us.
+(`make model_records`, commit 09f497d). The dashed line marks where vreg
+entered its window and stayed there on transistors, 48.4 us, in the whole
+front end's own run (`make wake`, bench wake at tt), which was made on
+commit 2cf1b52, before the present envdet, comparator and limiter divider,
+and not made again. The model is 17% slower there, 56.5 us.
 
 Rectifier core
 ~~~~~~~~~~~~~~

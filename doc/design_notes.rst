@@ -748,6 +748,15 @@ the data-0 symbols, and vdref sat 42.6 to 92.1 mV above venv at the end of
 the delimiter. These match the runs of 2cf1b52 above within 1.4 mV, so
 driving tx from the logic moved neither rail.
 
+In the clean-clone CI run of commit 09f497d (2026-12-24), with the present
+envdet, comparator and limiter, all six frontend runs again counted no
+error. vreg stayed within 1.3915 to 1.4225 V; the store started the frame at
+1.87 V and did not pass it, drooped 33.3 to 74.4 mV per pulse and drifted
+0.60 to 2.27 mV between the data-0 symbols; and vdref sat 119.3 to
+139.6 mV above venv at the end of the delimiter, against 42.6 to 92.1 mV
+with the first envdet. Each of the six runs took 12.4 to 13.4 minutes of
+wall time on one thread.
+
 Long command frame
 ------------------
 
@@ -758,7 +767,10 @@ vreg (records/long_frame.toml). Its first run met: the logic recovered all
 1.4188 V, vrec peaked at 1.874 V, the store drooped at most 59.4 mV per pulse
 and drifted 0.004 mV between the last two symbols, so the store does not
 walk down over a long command. The run took 101.6 CPU-minutes and 113.5
-minutes of wall time on one thread, beside a CI run on the same machine.
+minutes of wall time on one thread, beside a CI run on the same machine. It
+was made on commit 07e429f, with the first envdet and the comparator before
+its low common-mode repair, and has not been made again on the present
+design.
 
 Wake from an empty store
 ------------------------
@@ -950,16 +962,18 @@ rect's 15 ps step between 1.4 and 3.0 V at tt.
 `make model_records` runs the model at tt: a power sweep from -14 to 0 dBm
 through the frontend's frame with 5 uA, the long command frame (delimiter
 and 16 data-0 symbols) at 0.5 and 5 uA, and the wake from an empty store at
--8 dBm with 1 uA. Every frame decoded with no errors, vrec stayed between
-1.633 and 1.900 V over the sweep, and the long frame's store fell to
-1.688 V at 5 uA. The wake took 56.5 us on the model
-against 48.4 us on transistors (make wake, tt), 17% slow; with each corner's
-parameters it took 70.0 us at ss_cold and 45.2 us at ff_hot against 59.8 and
-36.9 us. Those records were made with the first envdet, whose threshold was
-a decaying tap of venv. The model's venv law comes from one 90% pulse at
--8 dBm. Its vdref is now the present envdet's held share of venv (0.755 of
-venv at tt, approach 0.36 us, hold 82 us, model bench of the commit that
-records it), and the model records were not made again with it.
+-8 dBm with 1 uA. Run on commit 09f497d's model/revtag_tt.params, every
+frame decoded with no errors, vrec stayed between 1.611 V (-14 dBm) and
+1.883 V (0 dBm) over the sweep, and the long frame's store fell to 1.667 V
+at 5 uA. The wake took 56.5 us on the model against 48.4 us on transistors
+(make wake, tt), 17% slow; with each corner's parameters it took 70.0 us at
+ss_cold and 45.2 us at ff_hot against 59.8 and 36.9 us. The transistor wake
+and the model's corner wakes were made on commits 2cf1b52 and aac3fe5, with
+the first envdet, the comparator before its low common-mode repair and the
+limiter's R1 at 1944 um, and were not made again (make wake takes about an
+hour a corner). The model's venv law comes from one 90% pulse at -8 dBm; its
+vdref is the present envdet's held share of venv (0.755 of venv at tt,
+approach 0.36 us, hold 82 us, from the model bench).
 
 Logic
 -----
@@ -1101,7 +1115,7 @@ Delimiter lost near the reader
    left 22.3 mV of margin at ff_hot; L 1 um holds its leak to a few nA.
 
 Latch started between its states in the delimiter bench
-   The clean-clone CI run of the commit before this one counted one rx error
+   The clean-clone CI run of commit 11cc22b counted one rx error
    in the delimiter bench at ss_cold (0 dBm, 80% depth) with 112.3 mV of
    margin. The deck started each CW pass with only the latch's x2 set, at
    0.4 V. The output stage (the device gated by x2, its drain and the

@@ -22,7 +22,7 @@ thesis, 2013), sections 3.2 to 3.5.
 ## Results
 
 The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
-on a clean clone of commit aac3fe5 on 2026-12-24, which ended SIGNOFF PASS
+on a clean clone of commit 09f497d on 2026-12-24, which ended SIGNOFF PASS
 for both revtag.toml and rectifier.toml, with every analog block as
 transistors. The rectifier core is simulated from its extracted layout
 (capacitance only) in every bench that holds it (rect, model, and every
@@ -37,24 +37,24 @@ made outside CI that miss, a crossing of stress_max and the delimiter at
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core | at least 1.6 | 3.1812 | V | ff_hot | 3.1812 | 3.7291 | met on the schematic |
-| Rectified output into 10 uA at -11 dBm available, extracted rectifier core | at least 1.6 | 2.482 | V | ff_hot pav_dbm=-11 | 2.482 | 2.9002 | met on the schematic (stretch) |
+| Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core | at least 1.6 | 3.1696 | V | ff_hot | 3.1696 | 3.7094 | met on the schematic |
+| Rectified output into 10 uA at -11 dBm available, extracted rectifier core | at least 1.6 | 2.4674 | V | ff_hot pav_dbm=-11 | 2.4674 | 2.8737 | met on the schematic (stretch) |
 | Regulated output, lowest over loads of 0.5 to 5 uA | at least 1.35 | 1.4025 | V | ss_cold | 1.4025 | 1.4082 | met on the schematic |
 | Regulated output, highest over loads of 0.5 to 5 uA | at most 1.45 | 1.4089 | V | ff_hot | 1.4027 | 1.4089 | met on the schematic |
-| Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3979 | V | ss_cold sample 15 | 1.3979 | 1.4166 | met on the schematic |
-| Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4176 | V | ff_hot sample 5 | 1.3981 | 1.4176 | met on the schematic |
+| Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3957 | V | ss_cold sample 3 | 1.3957 | 1.4176 | met on the schematic |
+| Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4184 | V | ff_hot sample 20 | 1.3959 | 1.4184 | met on the schematic |
 | LDO loop phase margin over the load range | at least 45 | 86.659 | deg | ff_hot iload=0.5u | 86.659 | 94.418 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.386 | V | ss_cold iload=0.5u | 1.386 | 1.3952 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4248 | V | ff_hot iload=5u | 1.415 | 1.4248 | met on the schematic |
-| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9094 | V | ff_hot | 1.908 | 1.9094 | met on the schematic |
-| Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9137 | V | ff_hot sample 17 | 1.8877 | 1.9137 | met on the schematic |
-| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 82.113 | us | ss_cold tramp=1u | 1.09 | 82.113 | met on the schematic |
-| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.6483 | uA | tt | 1.6483 | 1.6483 | met on the schematic |
-| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 38.398 | mV | ss_cold sample 16 | 38.398 | 55.024 | met on the schematic |
-| Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33906 |  | ss_cold | 0.33906 | 0.35382 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3915 | V | ss_cold iload=5u | 1.3915 | 1.4056 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4225 | V | ff_hot iload=5u | 1.4045 | 1.4225 | met on the schematic |
+| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9144 | V | ff_hot | 1.897 | 1.9144 | met on the schematic |
+| Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9013 | V | ff_hot sample 6 | 1.874 | 1.9013 | met on the schematic |
+| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 81.261 | us | ss_cold tramp=1u | 0 | 81.261 | met on the schematic |
+| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.8426 | uA | tt | 1.8426 | 1.8426 | met on the schematic |
+| Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 39.266 | mV | ss_cold sample 26 | 39.266 | 54.801 | met on the schematic |
+| Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33705 |  | ss_cold | 0.33705 | 0.35151 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
-| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 | 3.566 | mV | ff_hot | 1.041 | 3.566 | met on the schematic |
+| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 | 1.635 | mV | ff_hot | 0.925 | 1.635 | met on the schematic |
 | Self-checking logic bench around the model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Setup slack of the routed logic at the slow corner | at least 0 | 8.6684 | ns | tt | 8.6684 | 8.6684 | met |
@@ -62,30 +62,40 @@ made outside CI that miss, a crossing of stress_max and the delimiter at
 | Setup slack of the routed logic at the fast corner | at least 0 | 9.7519 | ns | tt | 9.7519 | 9.7519 | met |
 | Hold slack of the routed logic at the fast corner | at least 0 | 0.0947 | ns | tt | 0.0947 | 0.0947 | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner | at least 1.65 | 1.8877 | V | ss_cold sample 8 | 1.8877 | 1.9137 | met on the schematic |
-| Limiter loop phase margin at 100 and 300 uA of shunt current | at least 45 | 48.875 | deg | ss_cold ishunt=300u | 48.875 | 67.864 | met on the schematic |
+| Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner | at least 1.65 | 1.874 | V | ss_cold sample 8 | 1.874 | 1.9013 | met on the schematic |
+| Limiter loop phase margin at 100 and 300 uA of shunt current | at least 45 | 49.599 | deg | ss_cold ishunt=300u | 49.599 | 68.256 | met on the schematic |
 | Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4029 | V | ss_cold | 1.4029 | 1.4087 | met on the schematic |
-| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.411 | V | ff_hot | 1.4051 | 1.411 | met on the schematic |
-| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.8753 | V | ss_cold iload=0.5u | 1.8701 | 1.8753 | met on the schematic |
-| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 94.501 | us | ss_cold restart=1 tramp=1u | 59.589 | 94.501 | met on the schematic |
-| Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9453 | V | ff_hot | 1.7013 | 1.9453 | met on the schematic |
-| Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples | at least 20, at most 80 | 37.346 | mV | ff_hot sample 16 | 37.346 | 52.688 | met on the schematic |
+| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.4106 | V | ff_hot | 1.4048 | 1.4106 | met on the schematic |
+| Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.87 | V | tt iload=0.5u | 1.87 | 1.87 | met on the schematic |
+| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 93.947 | us | ss_cold restart=1 tramp=1u | 58.403 | 93.947 | met on the schematic |
+| Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9428 | V | ff_hot | 1.6998 | 1.9428 | met on the schematic |
+| Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples | at least 20, at most 80 | 41.667 | mV | ff_hot sample 26 | 41.667 | 58.114 | met on the schematic |
+| Untrimmed comparator hysteresis at a common mode of 0.05 V, 40 fixed-seed mismatch samples | at least 20, at most 80 | 38.467 | mV | ss_cold vcm=0.05 sample 26 | 38.467 | 53.91 | met on the schematic |
+| Front-end quiescent current with rx low, logic unloaded, no data | at most 2 | 1.8427 | uA | tt | 1.8427 | 1.8427 | met on the schematic |
+| rx edges missed or added across a 12.5 us delimiter of 80% depth at 0 dBm, from CW | at most 0 | 0 | count | tt depth=0.8 pav_dbm=0 | 0 | 0 | met on the schematic |
+| vdref above venv at the end of a 12.5 us delimiter of 80% depth at 0 dBm, at least three offset sigmas of the comparator | at least 10.5 | 64.302 | mV | ff_hot depth=0.8 pav_dbm=0 | 64.302 | 112.33 | met on the schematic |
 
 - The whole front end, with its logic co-simulated, recovers the delimiter
   and both data-0 symbols and returns the FM0 reply correctly at tt,
   ss_cold and ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs).
-  At the end of the delimiter vdref sits 42.6 to 92.1 mV above venv, the
-  store droops 36 to 78 mV per reader pulse, and its drift between the two
-  data-0 symbols is -0.5 to 1.7 mV.
-- That CI run took 49.6 minutes of wall time on 8 cores and 336.1
-  CPU-minutes (user and system, from `/usr/bin/time` around `.ci/run`),
-  against 20.1 minutes and 137.7 CPU-minutes for commit 2cf1b52 on the
-  machine of that day. This machine ran slower: the same source-driven
-  frontend run took 21.1 CPU-minutes here against 10.8 to 11.3 there, and
-  each of the six co-simulated frontend runs took about 27 CPU-minutes in
-  this CI run. One make long_frame run on one thread ran beside it. The
-  budget of 150 CPU-minutes could not be judged on this machine, and it was
-  not judged on the faster one.
+  At the end of the delimiter vdref sits 119.3 to 139.6 mV above venv, the
+  store droops 33 to 74 mV per reader pulse, and its drift between the two
+  data-0 symbols is 0.6 to 2.3 mV. The store starts the frame at 1.87 V and
+  does not pass that level, so the frame's highest vrec is its start.
+- At 0 dBm and 80% depth the delimiter bench counted no rx error at any
+  corner, with vdref 64.3 (ff_hot) to 112.3 mV (ss_cold) above venv at the
+  end of the delimiter.
+- That CI run of 09f497d took 27.1 minutes of wall time and 164.4
+  CPU-minutes (user 9736.4 s and system 128.9 s, from `/usr/bin/time`
+  around `.ci/run`) on an 8-core machine, with about 13 niced record runs
+  beside it. A clean-clone CI run of aac3fe5 (the model, logic and
+  datasheet commit) on that machine on the same day, with 7 to 14 record
+  runs beside it, took 45.7 minutes of wall time and 183.4 CPU-minutes
+  (user 10864.3 s, system 139.3 s). CPU time therefore fell by 19.0
+  CPU-minutes against aac3fe5. Both runs are over the project's budget of
+  150 CPU-minutes. In the run of 09f497d, as signoff timed each run, the six
+  co-simulated frontend runs took 77.8 minutes between them (12.4 to 13.4
+  each), clamp's three runs 26.2 and delimiter's 14.4.
 - signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
   decks, an LVS match, rect_vout on the extracted netlist, and a planted
   layout fault that LVS refuses. revtag.toml plants a divider slip that
