@@ -308,9 +308,19 @@ the regulated rail about 2 V per volt of vref.
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg
 stays at zero, so the tag waits there until the reference arrives. The
 reference must therefore run from vrec and start while vrec is below about
-1.4 V. With vref ramped from 0 to 0.70 V over 20 us once vrec passes 1 V at
-0 dBm, vrec rose to its clamp with no overshoot (1.880 V at tt, 1.878 V at
-ss_cold). The time to a regulated vreg in that case is not yet recorded.
+1.4 V. The late_ref record (`make late_ref`, run on 2026-12-24) ramps vref
+from 0 to 0.70 V over 20 us through 1 Mohm once vrec passes 1 V, from an
+empty store with 1 uA on vreg. vrec rose to its clamp with no overshoot
+(peak 1.855 to 1.875 V) and vreg was regulated, counted from the carrier's
+start, at:
+
+- 0 dBm: 90.4 us (tt), 115.4 us (ss_cold), 63.7 us (ff_hot);
+- -8 dBm: 66.9 us (ss_cold); tt and ff_hot at -8 dBm are not recorded.
+
+With a reference that behaves so, the tag is ready within 100 us except at
+ss_cold and 0 dBm, where vreg is regulated only at 115.4 us; that start-up
+stays open (design notes, Limiter). The reference must reach 0.70 V within
+about 20 us of vrec passing 1 V for these figures to hold.
 
 Quiescent current
 -----------------

@@ -143,19 +143,77 @@ peaked at 1.887 to 1.889 V with vreg at 1.406 to 1.412 V (`signoff sim
 signoff/revtag.toml clamp --corner ss_cold,tt,ff_hot`, the deck of this
 commit). vreg follows the store to 1.835 to 1.858 V while the bias starts and
 then drains slowly, so it is still above its window at the end of the cold
-window (signoff/pending, clamp_regulator_window).
+window.
+
+`make clamp_rail` runs the same deck with the cold window at 70 us (the
+clamp_rail record, records/records.toml, on the design of this commit, run
+on 2026-12-24). vrec peaked at 1.9049 V at 1.87 us (tt), 1.8970 V at
+2.09 us (ss_cold) and 1.9144 V at 1.68 us (ff_hot), and ended the cold
+window at 1.8709 to 1.8746 V, moving less than 0.25 mV over its last 5 us:
+the clamp has settled, and the record's row on vrec (at most 1.95 V) is
+met. vreg drained into its window only at ff_hot, at 56.8 us (1.3919 V at
+70 us); at tt it ended at 1.4879 V and at ss_cold at 1.5645 V, still
+falling. The record's row on vreg is therefore missed at tt and ss_cold.
+The cause is the regulator: with the bias off its PMOS pass device has no
+gate drive that holds it off, so vreg follows the store to about 1.85 V
+before the error amplifier runs, and a PMOS pass device cannot pull vreg
+down; only the feedback divider and leakage drain the 100 pF (the bench
+has no load on vreg). A pull-up that holds the pass device's gate at vrec
+until the bias runs is the repair to try next; it is not built. The row
+stands in signoff/pending (clamp_regulator_window), at its first recorded
+attempt on this design.
 
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg at
 zero, so the reference must run from vrec and start while vrec is below about
-1.4 V. late_ref starts an empty store at 0 dBm and ramps vref from 0 to
-0.70 V over 20 us through the same 1 Mohm once vrec passes 1 V. vrec passed
-1 V at 2.91 us (tt) and 3.34 us (ss_cold), waited at 1.50 to 1.60 V while
-vref rose, and reached 1.880 V (tt) and 1.878 V (ss_cold) with no overshoot.
-vreg had reached only 1.188 and 0.989 V by the end of those 60 us runs,
-rising at 18 and 13 mV/us, so the time to a regulated vreg is an
-extrapolation (about 70 and 90 us) and the record stands in signoff/pending
-(late_ref). These two runs took 84 and 91 CPU-minutes and were made with
-R1 at 1925 um and the comparator before this round.
+1.4 V. late_ref starts an empty store and ramps vref from 0 to 0.70 V over
+20 us through the same 1 Mohm once vrec passes 1 V, with the logic's 1 uA
+on vreg, and runs for 130 us (the late_ref record, `make late_ref`, run on
+2026-12-24 on the design of this commit; -8 dBm at every corner by
+`signoff sim records/records.toml late_ref --corner C --at pav_dbm=-8`).
+The time to a regulated vreg is counted from the carrier's start to the last
+time vreg was outside 1.35 to 1.45 V.
+
+.. list-table:: late_ref, start-up from an empty store with the reference ramped in
+   :header-rows: 1
+
+   * - Run
+     - vrec passes 1 V
+     - vrec's peak
+     - vreg regulated from
+   * - tt, 0 dBm
+     - 2.93 us
+     - 1.8733 V
+     - 90.4 us
+   * - ss_cold, 0 dBm
+     - 3.36 us
+     - 1.8713 V
+     - 115.4 us
+   * - ff_hot, 0 dBm
+     - 2.57 us
+     - 1.8751 V
+     - 63.7 us
+   * - ss_cold, -8 dBm
+     - 12.55 us
+     - 1.8549 V
+     - 66.9 us
+
+The -8 dBm runs at tt and ff_hot have not been run to their end on this
+design and are not in the table.
+
+vrec waited at 1.4 to 1.6 V while vref rose and then reached its clamp with
+no overshoot: its peak is the level where it settles. The time to a
+regulated vreg passes the start-up limit of 100 us at ss_cold and 0 dBm.
+Once vref has settled, vreg rose at 13 to 15 mV/us there (tt 18 mV/us,
+ff_hot 29 mV/us) against about 37 mV/us at ss_cold and -8 dBm. In every
+run vreg then rose to about 1.34 V (1.47 V at -8 dBm), fell back by 70 to
+170 mV as the regulator's loop came out of its start, and only then rose
+into its window; at ss_cold and 0 dBm that dip came at 90 to 99 us. The
+runs show the slow rise at 0 dBm, where the shunt carries the rectifier's
+300 uA and vrec carries the carrier's larger ripple, but not its cause;
+that is not yet analysed. The row stands in
+signoff/pending (late_ref), at its first recorded attempt on this design.
+The 0 dBm runs took about 85 minutes each and the -8 dBm runs about
+60 minutes on one core.
 
 Rectifier and antenna match
 ---------------------------

@@ -290,9 +290,14 @@ outside CI through records/records.toml or a make target.
      - clamp now starts the carrier on a cold store at 1.75 V, just below
        the knee, with the bias off and vreg empty, and prints the peak of
        that window and its time; vrec_max is the larger of both windows.
-       Open: vreg does not reach its window within the cold window, because
-       it follows the store to about 1.84 to 1.86 V while the bias starts
-       and then drains slowly (signoff/pending, clamp_regulator_window).
+       The clamp_rail record (cold window run to 70 us, 2026-12-24) put
+       vrec's peak at 1.8970 to 1.9144 V, 1.7 to 2.1 us after the carrier's
+       start, and showed the clamp settled (under 0.25 mV over the last
+       5 us). Open: vreg reached its window only at ff_hot (56.8 us) and
+       ended at 1.4879 V (tt) and 1.5645 V (ss_cold), because the PMOS pass
+       device is not held off while the bias starts, so vreg follows the
+       store to about 1.85 V and drains slowly (signoff/pending,
+       clamp_regulator_window).
      - clamp at every corner (locked row clamp); `make clamp_rail` runs
        the cold window for 70 us.
    * - T3
@@ -303,7 +308,11 @@ outside CI through records/records.toml or a make target.
      - The limiter's divider was moved twice (R1 1944, then 1925, then
        1912 um) to lower the knee by about 20 mV. Every row holds for vref
        from 0.686 to 0.714 V (knee, clamp and ldo_dc records at both ends).
-       The start-up with a late reference is recorded in part.
+       The start-up with a late reference (late_ref record, 2026-12-24)
+       reached vrec's clamp with no overshoot and a regulated vreg by
+       63.7 to 90.4 us at 0 dBm at tt and ff_hot and 66.9 us at ss_cold
+       and -8 dBm, but only by 115.4 us at ss_cold and 0 dBm, past the
+       100 us start-up limit (signoff/pending, late_ref).
      - knee with 20 samples at each corner (locked row clamp_mismatch,
        project row knee_floor_mismatch); `make vref_records`; `make
        late_ref` (signoff/pending, late_ref).
