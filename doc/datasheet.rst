@@ -83,7 +83,8 @@ Operating conditions
    * - Reader modulation
      - PIE at Tari 6.25 us, 3.1 us pulses, 12.5 us delimiter, 80 to 100%
        depth (90% in the whole-circuit rows, 80% at 0 dBm in the delimiter
-       rows)
+       rows; -8 to 0 dBm at 80 to 100% and -11 dBm at 90%, no rx error at
+       any corner, in the demod record of the design notes)
    * - Backscatter link
      - FM0 at 640 kHz from the logic's 2.56 MHz clock
 
@@ -311,11 +312,11 @@ reference must therefore run from vrec and start while vrec is below about
 1.4 V. The late_ref record (`make late_ref`, run on 2026-12-24) ramps vref
 from 0 to 0.70 V over 20 us through 1 Mohm once vrec passes 1 V, from an
 empty store with 1 uA on vreg. vrec rose to its clamp with no overshoot
-(peak 1.855 to 1.875 V) and vreg was regulated, counted from the carrier's
+(peak 1.852 to 1.875 V) and vreg was regulated, counted from the carrier's
 start, at:
 
 - 0 dBm: 90.4 us (tt), 115.4 us (ss_cold), 63.7 us (ff_hot);
-- -8 dBm: 66.9 us (ss_cold); tt and ff_hot at -8 dBm are not recorded.
+- -8 dBm: 54.1 us (tt), 66.9 us (ss_cold), 60.8 us (ff_hot).
 
 With a reference that behaves so, the tag is ready within 100 us except at
 ss_cold and 0 dBm, where vreg is regulated only at 115.4 us; that start-up

@@ -196,16 +196,21 @@ time vreg was outside 1.35 to 1.45 V.
      - 12.55 us
      - 1.8549 V
      - 66.9 us
-
-The -8 dBm runs at tt and ff_hot have not been run to their end on this
-design and are not in the table.
+   * - tt, -8 dBm
+     - 10.43 us
+     - 1.8545 V
+     - 54.1 us
+   * - ff_hot, -8 dBm
+     - 8.79 us
+     - 1.8518 V
+     - 60.8 us
 
 vrec waited at 1.4 to 1.6 V while vref rose and then reached its clamp with
 no overshoot: its peak is the level where it settles. The time to a
 regulated vreg passes the start-up limit of 100 us at ss_cold and 0 dBm.
 Once vref has settled, vreg rose at 13 to 15 mV/us there (tt 18 mV/us,
-ff_hot 29 mV/us) against about 37 mV/us at ss_cold and -8 dBm. In every
-run vreg then rose to about 1.34 V (1.47 V at -8 dBm), fell back by 70 to
+ff_hot 29 mV/us) against about 37 mV/us at ss_cold and -8 dBm. In those
+four runs (the -8 dBm waveforms at tt and ff_hot were not read) vreg then rose to about 1.34 V (1.47 V at -8 dBm), fell back by 70 to
 170 mV as the regulator's loop came out of its start, and only then rose
 into its window; at ss_cold and 0 dBm that dip came at 90 to 99 us. The
 runs show the slow rise at 0 dBm, where the shunt carries the rectifier's
@@ -381,7 +386,7 @@ CW with rx high and venv above vdref. The demod deck starts the same way.
 The CPU times of the 0 dBm runs were taken with the machine's eight cores
 loaded about twice over; the -14 and -8 dBm runs ran on a lighter machine.
 
-.. list-table:: demod (envdet, comp and bias cell with the rectifier and modulator on the port; CW, delimiter, three data-0 symbols, CW tail), `signoff sim records/records.toml demod --corner C` (-8 dBm, 90% depth), and with `--at pav_dbm=0 --at depth=0.8`
+.. list-table:: demod (envdet, comp and bias cell with the rectifier and modulator on the port; CW, delimiter, three data-0 symbols, CW tail), `make demod_records`, that is `signoff sim records/records.toml demod --corner C --at pav_dbm=P --at depth=D`, run on 2026-12-24 on the design as it stands
    :header-rows: 1
 
    * - Run
@@ -391,60 +396,235 @@ loaded about twice over; the -14 and -8 dBm runs ran on a lighter machine.
      - venv with carrier
      - venv under the residue
      - vdref below venv with carrier
-     - CPU of the run
-   * - tt
-     - 0 of 4 pulses
-     - 172.9 mV
-     - 198.8 mV
+   * - tt, -11 dBm, 90%
+     - 0 of 4
+     - 144.7 mV
+     - 176.1 mV
+     - 0.223 V
+     - 0.0006 V
+     - 55.5 mV
+   * - ss_cold, -11 dBm, 90%
+     - 0 of 4
+     - 134.0 mV
+     - 150.2 mV
+     - 0.203 V
+     - 0.0005 V
+     - 51.6 mV
+   * - ff_hot, -11 dBm, 90%
+     - 0 of 4
+     - 158.8 mV
+     - 197.6 mV
+     - 0.254 V
+     - 0.0019 V
+     - 61.0 mV
+   * - tt, -8 dBm, 80%
+     - 0 of 4
+     - 164.0 mV
+     - 174.0 mV
+     - 0.262 V
+     - 0.0092 V
+     - 61.7 mV
+   * - ss_cold, -8 dBm, 80%
+     - 0 of 4
+     - 163.8 mV
+     - 164.1 mV
+     - 0.243 V
+     - 0.0010 V
+     - 58.2 mV
+   * - ff_hot, -8 dBm, 80%
+     - 0 of 4
+     - 181.7 mV
+     - 196.1 mV
+     - 0.291 V
+     - 0.0044 V
+     - 66.9 mV
+   * - tt, -8 dBm, 90%
+     - 0 of 4
+     - 172.8 mV
+     - 200.6 mV
      - 0.262 V
      - 0.0004 V
-     - 61.5 mV
-     - 1135 s
-   * - ss_cold
+     - 61.7 mV
+   * - ss_cold, -8 dBm, 90%
      - 0 of 4
-     - 163.5 mV
-     - 178.3 mV
-     - 0.244 V
+     - 163.7 mV
+     - 178.2 mV
+     - 0.243 V
      - 0.0011 V
-     - 58.4 mV
-     - 883 s
-   * - ff_hot
+     - 58.2 mV
+   * - ff_hot, -8 dBm, 90%
      - 0 of 4
-     - 184.3 mV
-     - 218.8 mV
+     - 184.0 mV
+     - 224.4 mV
+     - 0.291 V
+     - 0.0020 V
+     - 66.9 mV
+   * - tt, -8 dBm, 100%
+     - 0 of 4
+     - 172.2 mV
+     - 213.6 mV
+     - 0.262 V
+     - 0.0009 V
+     - 61.7 mV
+   * - ss_cold, -8 dBm, 100%
+     - 0 of 4
+     - 164.6 mV
+     - 184.4 mV
+     - 0.243 V
+     - 0.0001 V
+     - 58.2 mV
+   * - ff_hot, -8 dBm, 100%
+     - 0 of 4
+     - 184.1 mV
+     - 236.1 mV
      - 0.291 V
      - 0.0019 V
-     - 66.7 mV
-     - 1157 s
-   * - tt at 0 dBm, 80% depth
+     - 66.9 mV
+   * - tt, -4 dBm, 80%
      - 0 of 4
-     - 93.0 mV
-     - 217.6 mV
+     - 79.6 mV
+     - 177.9 mV
+     - 0.324 V
+     - 0.1392 V
+     - 71.6 mV
+   * - ss_cold, -4 dBm, 80%
+     - 0 of 4
+     - 136.0 mV
+     - 190.4 mV
+     - 0.310 V
+     - 0.0785 V
+     - 68.8 mV
+   * - ff_hot, -4 dBm, 80%
+     - 0 of 4
+     - 42.6 mV
+     - 161.6 mV
+     - 0.351 V
+     - 0.1863 V
+     - 76.5 mV
+   * - tt, -4 dBm, 90%
+     - 0 of 4
+     - 218.6 mV
+     - 239.0 mV
+     - 0.324 V
+     - 0.0002 V
+     - 71.6 mV
+   * - ss_cold, -4 dBm, 90%
+     - 0 of 4
+     - 213.4 mV
+     - 227.1 mV
+     - 0.310 V
+     - 0.0010 V
+     - 68.8 mV
+   * - ff_hot, -4 dBm, 90%
+     - 0 of 4
+     - 226.2 mV
+     - 271.6 mV
+     - 0.351 V
+     - 0.0024 V
+     - 76.5 mV
+   * - tt, -4 dBm, 100%
+     - 0 of 4
+     - 217.8 mV
+     - 266.0 mV
+     - 0.324 V
+     - 0.0010 V
+     - 71.6 mV
+   * - ss_cold, -4 dBm, 100%
+     - 0 of 4
+     - 214.2 mV
+     - 236.4 mV
+     - 0.310 V
+     - 0.0001 V
+     - 68.8 mV
+   * - ff_hot, -4 dBm, 100%
+     - 0 of 4
+     - 226.6 mV
+     - 290.5 mV
+     - 0.351 V
+     - 0.0020 V
+     - 76.5 mV
+   * - tt, 0 dBm, 80%
+     - 0 of 4
+     - 93.6 mV
+     - 217.7 mV
      - 0.415 V
-     - 0.191 V
-     - 86.0 mV
-     - 1299 s
-   * - ff_hot at 0 dBm, 80% depth
+     - 0.1913 V
+     - 85.4 mV
+   * - ss_cold, 0 dBm, 80%
      - 0 of 4
-     - 63.8 mV
-     - 208.4 mV
+     - 112.3 mV
+     - 218.8 mV
+     - 0.396 V
+     - 0.1669 V
+     - 82.2 mV
+   * - ff_hot, 0 dBm, 80%
+     - 0 of 4
+     - 64.3 mV
+     - 208.9 mV
      - 0.437 V
-     - 0.225 V
-     - 90.1 mV
-     - 1324 s
+     - 0.2253 V
+     - 89.4 mV
+   * - tt, 0 dBm, 90%
+     - 0 of 4
+     - 217.4 mV
+     - 302.3 mV
+     - 0.415 V
+     - 0.0675 V
+     - 85.4 mV
+   * - ss_cold, 0 dBm, 90%
+     - 0 of 4
+     - 269.5 mV
+     - 284.9 mV
+     - 0.396 V
+     - 0.0097 V
+     - 82.2 mV
+   * - ff_hot, 0 dBm, 90%
+     - 0 of 4
+     - 126.3 mV
+     - 269.9 mV
+     - 0.437 V
+     - 0.1632 V
+     - 89.4 mV
+   * - tt, 0 dBm, 100%
+     - 0 of 4
+     - 283.8 mV
+     - 346.2 mV
+     - 0.415 V
+     - 0.0010 V
+     - 85.4 mV
+   * - ss_cold, 0 dBm, 100%
+     - 0 of 4
+     - 279.0 mV
+     - 308.1 mV
+     - 0.396 V
+     - 0.0001 V
+     - 82.2 mV
+   * - ff_hot, 0 dBm, 100%
+     - 0 of 4
+     - 287.2 mV
+     - 370.7 mV
+     - 0.437 V
+     - 0.0022 V
+     - 89.4 mV
 
-The delimiter and demod runs above were made on envdet as it stands with
-the comparator before its low common-mode repair (described below); the CI
-run of the delimiter bench with the present comparator is in the README. The
-rest of the demod record (-4 dBm, 100% depth, 0 dBm at ss_cold and -11 dBm
-at 90%, `make demod_records`) has not been run on this design, and stands in
-signoff/pending (demod_records). Its delimiter at 80% depth, the hardest
-case, is in the tables above.
+All 30 runs found the four reader pulses and decoded them with no rx error.
+The narrowest margin at the delimiter's end is 42.6 mV (ff_hot, -4 dBm,
+80%), above the 38 mV that the sizes aim at; at 90 and 100% depth the
+residue leaves venv under 0.17 V and the margin is 126 mV or more. With
+carrier venv stays within 0.203 to 0.437 V, inside the comparator's input
+range. The six runs at -8 and -4 dBm and 80% depth were made first, the
+other 24 after them, up to eight at once on the 8-core machine, about
+10 minutes each.
+
+The delimiter runs in the table before these were made on envdet as it
+stands with the comparator before its low common-mode repair (described
+below); the CI run of the delimiter bench with the present comparator is in
+the README.
 
 The first envdet quoted venv at 0.092 V under the residue at tt and -8 dBm.
 No run gives that figure: the frontend runs of the CI show under 6 mV there,
 and a scratch run of the first envdet at 80% depth read 0.017 V. The present
-envdet reads 0.4 mV at 90% (table above).
+envdet reads 0.4 mV at 90% and 9.2 mV at 80% there (table above).
 
 At tt with 5 uA the whole front end with its logic still decodes the frame
 (`signoff sim signoff/revtag.toml frontend --corner tt --at iload=5u`:

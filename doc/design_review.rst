@@ -280,8 +280,10 @@ outside CI through records/records.toml or a make target.
        residue at -8 dBm had no run behind it and is replaced by measured
        figures.
      - delimiter at every corner (project rows delim_errors and
-       delim_margin at 0 dBm, 80%); the demod record (design notes,
-       Demodulator; `make demod_records` for the whole set).
+       delim_margin at 0 dBm, 80%); the demod record, all 30 runs of
+       `make demod_records` on this design (2026-12-24): no rx error, and
+       vdref at least 42.6 mV above venv at the delimiter's end (ff_hot,
+       -4 dBm, 80%) (design notes, Demodulator).
    * - T2
      - clamp's empty-store window ended with vrec still rising, so the
        locked row read the biased window alone and the turn-on was in no
@@ -310,9 +312,9 @@ outside CI through records/records.toml or a make target.
        from 0.686 to 0.714 V (knee, clamp and ldo_dc records at both ends).
        The start-up with a late reference (late_ref record, 2026-12-24)
        reached vrec's clamp with no overshoot and a regulated vreg by
-       63.7 to 90.4 us at 0 dBm at tt and ff_hot and 66.9 us at ss_cold
-       and -8 dBm, but only by 115.4 us at ss_cold and 0 dBm, past the
-       100 us start-up limit (signoff/pending, late_ref).
+       63.7 to 90.4 us at 0 dBm at tt and ff_hot and 54.1 to 66.9 us at
+       -8 dBm at every corner, but only by 115.4 us at ss_cold and 0 dBm,
+       past the 100 us start-up limit (signoff/pending, late_ref).
      - knee with 20 samples at each corner (locked row clamp_mismatch,
        project row knee_floor_mismatch); `make vref_records`; `make
        late_ref` (signoff/pending, late_ref).

@@ -33,8 +33,8 @@ those transistors; the logic rows come from Icarus and the routed logic.
 The rows after the routing row are the project's own, in
 signoff/revtag.toml. signoff/pending lists what is still open: records made
 outside CI that miss (the regulator's window after the clamp's cold start,
-the start-up with a late reference at ss_cold and 0 dBm) or are not yet all
-run (demod), and a crossing of stress_max.
+the start-up with a late reference at ss_cold and 0 dBm) and a crossing of
+stress_max.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -242,7 +242,7 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make long_frame` | the whole front end with its logic through a delimiter and 16 data-0 symbols at ss_cold (about 100 CPU-minutes on one thread) | doc/design_notes.rst |
 | `make sensitivity` | rect on the extracted core from -17 to -7 dBm at each corner, finer near 1.6 V (about 2.5 CPU-hours; J sets the cores) | doc/design_notes.rst, doc/datasheet.rst |
 | `make quiescent` | iq at vrec 1.8 V in both latch states and the modulator's supply current in both tx states, at each corner | doc/datasheet.rst |
-| `make demod_records` | demod at -8, -4 and 0 dBm with 80, 90 and 100% depth and at -11 dBm with 90%, at each corner (about 20 CPU-minutes a run) | doc/design_notes.rst |
+| `make demod_records` | demod at -8, -4 and 0 dBm with 80, 90 and 100% depth and at -11 dBm with 90%, at each corner (about 10 to 20 CPU-minutes a run) | doc/design_notes.rst |
 | `make vref_records` | knee and clamp at vref 0.714 V and ldo_dc at 0.686 and 0.714 V, at each corner | doc/design_notes.rst, doc/datasheet.rst |
 | `make clamp_rail` | clamp's cold window (0 dBm onto a store at 1.75 V, bias off, vreg empty) run on for 70 us, to show where the clamp settles and whether the regulator reaches its window, at each corner (about 45 CPU-minutes a run) | doc/design_notes.rst |
 | `make late_ref` | the whole front end from an empty store with vref ramped in after vrec passes 1 V, at 0 and -8 dBm at each corner (about 85 CPU-minutes a run at 0 dBm and 60 at -8 dBm) | doc/design_notes.rst |
