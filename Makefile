@@ -63,10 +63,11 @@ wake: netlists layout
 	signoff sim records/records.toml wake $(JOBS) --corner tt,ss_cold,ff_hot --out build/wake
 
 # the frontend through a delimiter and 16 data-0 symbols at ss_cold, with the logic
-# the datasheet's quiescent currents, with the store held at 1.8 V (below the limiter's knee) at each corner
+# the datasheet's quiescent currents, with the store held at 1.8 V (below the limiter's knee) at each corner;
+# iq runs last, because signoff sim also holds its tt-only row at ff_hot and so ends with a miss
 quiescent: netlists layout
-	signoff sim $(CONFIG) iq $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/quiescent
 	signoff sim records/records.toml mod_supply $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/mod_supply
+	signoff sim $(CONFIG) iq $(JOBS) --corner tt,ss_cold,ff_hot --at vhold=1.8 --out build/records/quiescent
 
 # demod at each corner over the record's powers and depths
 demod_records: netlists layout

@@ -300,11 +300,14 @@ those transistors.
 Reference
 ---------
 
-Every row holds for vref from 0.686 to 0.714 V, 2% either side of 0.70 V.
-At 0.686 V the regulator's lowest mismatch sample reads 1.3699 V, and at
-0.714 V its highest reads 1.4484 V, the knee's worst sample 1.932 V and the
-clamp at ff_hot 1.9443 V (design notes, Limiter). The knee moves 2.14 V and
-the regulated rail about 2 V per volt of vref.
+Every row holds for vref from 0.686 to 0.700 V. At 0.686 V the regulator's
+lowest mismatch sample reads 1.3665 V. At 0.714 V, 2% above 0.70 V, its
+highest reads 1.4442 V and the knee's worst sample 1.932 V, but the clamp at
+ff_hot reads 1.9690 V, over its 1.95 V row (1.9435 V at 0.700 V; design
+notes, Limiter). Read linearly, the clamp holds up to a vref of about
+0.7035 V, so the reference may be at most 0.5% high. The knee moves 2.14 V,
+the clamp's peak about 1.8 V and the regulated rail about 2 V per volt of
+vref.
 
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg
 stays at zero, so the tag waits there until the reference arrives. The
@@ -339,22 +342,24 @@ the limiter clamping, not a quiescent draw.
      - rx low
      - Modulator, tx low and tx high
    * - tt
-     - 1.843 uA
-     - 1.843 uA
+     - 1.897 uA
+     - 1.897 uA
      - 45.0 and 135.1 nA
    * - ss_cold
-     - 1.538 uA
-     - 1.538 uA
+     - 1.582 uA
+     - 1.582 uA
      - 39.2 and 117.5 nA
    * - ff_hot
-     - 2.760 uA
-     - 2.767 uA
+     - 2.857 uA
+     - 2.864 uA
      - 53.0 and 158.9 nA
 
-The specification limits the quiescent current at tt only (2 uA). The
-modulator's current is part of the first two columns with tx low, and was
-read by the mod_supply deck on the previous limiter divider, which it does
-not contain.
+The specification limits the quiescent current at tt only (2 uA); signoff
+sim also holds that row at ss_cold and ff_hot, so `make quiescent` ends with
+ff_hot's miss. The table was read by `make quiescent` on 2026-12-25 on the
+design of this commit. The regulator's 150 nA tail and its hold-off's
+leakage added 54 nA at tt. The modulator's current is part of the first two
+columns with tx low.
 
 Curves
 ------
@@ -476,11 +481,15 @@ Changes from the published design
   ratio with threshold and temperature, and the regulated window is only
   plus or minus 50 mV.
 - The regulator keeps a two-stage error amplifier with one compensation
-  capacitor (10 pF) from vreg into the source of the OTA's cascode, that is,
+  capacitor (7.2 pF) from vreg into the source of the OTA's cascode, that is,
   Miller compensation through a current buffer in place of the published
   direct plus indirect Miller compensation. A capacitor onto the pass gate
   pinned the gate to vreg, so vreg followed the store down through a reader
   pulse (1.3455 V at tt). Through the cascode the gate follows vrec instead.
+- The regulator holds its pass device off while the bias is off (three
+  small devices on its own bias input pull the OTA's mirror down), so that
+  vreg does not follow the store up before its loop runs; a PMOS pass device
+  cannot pull vreg back down.
 - The limiter compares 0.405 of vrec with vref in an nfet pair and drives a
   100 um shunt through a 1:100 diode mirror. The published limiter senses
   vrec with a device stack. A stack's knee moved with threshold and

@@ -119,14 +119,27 @@ have sharpened the knee instead, but it took the loop's margin down to 28 to
      - 1.904 to 1.932 V
    * - clamp at ff_hot
      - not run
-     - 1.9443 V (cold window, at 1.79 us)
+     - 1.9443 V (cold window, at 1.79 us); 1.9690 V at 1.05 us with the
+       regulator's hold-off
    * - ldo_dc over 20 samples at each corner (R1 1925 um)
-     - lowest 1.3699 V
-     - highest 1.4484 V
+     - lowest 1.3699 V; 1.3665 V with the hold-off
+     - highest 1.4484 V; 1.4442 V with the hold-off
 
 The floor row (at least 1.65 V) holds down to a vref of about 0.59 V. The
 knee at 0.714 V and the clamp at ff_hot were run on R1 1912 um; ldo_dc does
-not depend on R1. Every row therefore holds for vref from 0.686 to 0.714 V.
+not depend on R1. Every row therefore held for vref from 0.686 to 0.714 V
+until the regulator's hold-off (LDO). With it vreg no longer takes part of
+the store's charge in the clamp's cold window, and the clamp at ff_hot read
+1.9435 V at 0.700 V (`signoff sim signoff/revtag.toml clamp --corner
+tt,ss_cold,ff_hot`) and 1.9690 V at 0.714 V (the same with `--corner ff_hot
+--at vref_v=0.714`), both run on 2026-12-25, the second over the clamp
+row's 1.95 V. ldo_dc with 20 samples
+at each corner read 1.3665 V at lowest (0.686 V) and 1.4442 V at highest
+(0.714 V). Every row now holds for vref from 0.686 to 0.700 V, the ends
+that were run; read linearly, the clamp at ff_hot (1.8 V per volt of vref)
+reaches 1.95 V near 0.7035 V. The clamp at 0.714 V was not run again at tt
+and ss_cold.
+
 limiter_loop read 49.6 to 68.3 degrees at 100 and 300 uA over the three
 corners with R1 1912 um.
 
@@ -134,34 +147,54 @@ clamp starts the 0 dBm carrier on a store at 1.75 V, just below the knee,
 with the bias off and vreg empty (the cold window, 7 us), and then on a store
 held at 1.8 V with the bias and regulator seeded (the biased window, 6 us).
 vrec_max is the larger of the two peaks, and the deck prints the cold peak
-and its time. In the cold window vreg shares the store's charge, and both
-rise at about 0.25 V/us until the pass device lets go, so the shunt meets the
-whole current at once. With R1 1912 um vrec peaked at 1.897 V at 2.09 us
-(ss_cold), 1.9049 V at 1.87 us (tt) and 1.9144 V at 1.68 us (ff_hot), 27 to
-42 mV over the 1.870 to 1.872 V where it ended the window; the biased window
-peaked at 1.887 to 1.889 V with vreg at 1.406 to 1.412 V (`signoff sim
-signoff/revtag.toml clamp --corner ss_cold,tt,ff_hot`, the deck of this
-commit). vreg follows the store to 1.835 to 1.858 V while the bias starts and
-then drains slowly, so it is still above its window at the end of the cold
-window.
+and its time. Before the regulator's hold-off, vreg shared the store's charge
+in the cold window, and both rose at about 0.25 V/us until the pass device
+let go; vrec then peaked at 1.897 V (ss_cold), 1.9049 V (tt) and 1.9144 V
+(ff_hot), and vreg followed the store to 1.835 to 1.858 V and drained
+slowly. With the hold-off vreg stays at zero until the bias runs, and the
+shunt meets the carrier alone: vrec peaked at 1.9381 V at 1.06 us (tt),
+1.9296 V at 1.15 us (ss_cold) and 1.9435 V at 0.96 us (ff_hot), 57 to
+70 mV over the 1.870 to 1.874 V where it ended the window, and vreg was
+rising through 0.70 to 1.01 V at its end. The biased window peaked at 1.884
+to 1.886 V with vreg at 1.404 to 1.408 V (`signoff sim signoff/revtag.toml
+clamp --corner tt,ss_cold,ff_hot`, 2026-12-25, on the design of this
+commit). The clamp row keeps 6.5 mV at ff_hot.
 
 `make clamp_rail` runs the same deck with the cold window at 70 us (the
-clamp_rail record, records/records.toml, on the design of this commit, run
-on 2026-12-24). vrec peaked at 1.9049 V at 1.87 us (tt), 1.8970 V at
-2.09 us (ss_cold) and 1.9144 V at 1.68 us (ff_hot), and ended the cold
-window at 1.8709 to 1.8746 V, moving less than 0.25 mV over its last 5 us:
-the clamp has settled, and the record's row on vrec (at most 1.95 V) is
-met. vreg drained into its window only at ff_hot, at 56.8 us (1.3919 V at
-70 us); at tt it ended at 1.4879 V and at ss_cold at 1.5645 V, still
-falling. The record's row on vreg is therefore missed at tt and ss_cold.
-The cause is the regulator: with the bias off its PMOS pass device has no
-gate drive that holds it off, so vreg follows the store to about 1.85 V
-before the error amplifier runs, and a PMOS pass device cannot pull vreg
-down; only the feedback divider and leakage drain the 100 pF (the bench
-has no load on vreg). A pull-up that holds the pass device's gate at vrec
-until the bias runs is the repair to try next; it is not built. The row
-stands in signoff/pending (clamp_regulator_window), at its first recorded
-attempt on this design.
+clamp_rail record, records/records.toml). Its first record, on 09f497d
+(2026-12-24), met the row on vrec (peaks 1.8970 to 1.9144 V, settled), but
+vreg followed the store to about 1.85 V and drained into its window only at
+ff_hot (56.8 us); at tt it ended at 1.4879 V and at ss_cold at 1.5645 V
+(doc/attempts/clamp_regulator_window-1.rst). With the regulator's hold-off
+and its faster start (LDO) the record was made again on 2026-12-25 on the
+design of this commit, 74 to 82 minutes a run on a loaded machine:
+
+.. list-table:: clamp_rail, cold window of 70 us at 0 dBm (`make clamp_rail J=3`)
+   :header-rows: 1
+
+   * - Corner
+     - vrec's peak
+     - vrec at 70 us, and its move over the last 5 us
+     - vreg within 1.35 to 1.45 V from
+     - vreg at 70 us
+   * - tt
+     - 1.9381 V at 1.06 us
+     - 1.8731 V, 0.0004 mV
+     - 32.5 us
+     - 1.4023 V
+   * - ss_cold
+     - 1.9296 V at 1.15 us
+     - 1.8712 V, -0.006 mV
+     - 45.3 us
+     - 1.3993 V
+   * - ff_hot
+     - 1.9435 V at 0.96 us
+     - 1.8738 V, -0.002 mV
+     - 22.6 us
+     - 1.4055 V
+
+Both of the record's rows are met at every corner, and the clamp has settled
+(doc/attempts/clamp_regulator_window-2.rst).
 
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg at
 zero, so the reference must run from vrec and start while vrec is below about
@@ -791,9 +824,13 @@ LDO
 
 The LDO is an NMOS-input OTA (lvt pair) with a PMOS mirror on vrec, folded
 through lvt cascodes, driving a pfet_01v8 pass device of 80 um by 0.5 um. Cc
-(10 pF) runs from vreg to the cascode's source, not to the pass gate, and the
-pass gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 15
-Mohm of res_high_po, two equal 7709 um strings, for vreg = 2 vref.
+(7.2 pF, 60 um by 60 um; 10 pF until the start-up repair below) runs from
+vreg to the cascode's source, not to the pass gate, and the pass gate is tied
+to vrec by 1 pF in series with 1 Mohm. The divider is 15 Mohm of
+res_high_po, two equal 7709 um strings, for vreg = 2 vref. The OTA's tail is
+three times the 50 nA that the bias cell gives it (twice until the same
+repair), and a hold-off of three small devices keeps the pass device off
+while the bias is off.
 
 The input pair and its PMOS mirror are 4 um by 8 um each. With the first
 cut's 2 um by 4 um pair and 1 um by 2 um mirror the offset at vreg was
@@ -828,6 +865,73 @@ cascode's source. The same Cc then splits the poles without pinning the pass
 gate to vreg, and the gate follows vrec through the OTA's mirror and the
 1 pF. The 1 Mohm damps a resonance of the gate capacitance with the output
 near 180 kHz, which left only 6 dB of gain margin at tt and 5 uA without it.
+
+Start-up slew and the hold-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While vreg rises at power-up, Cc carries C dvreg/dt into the cascode's
+source, and the pass gate is pulled down only by what of the tail is left, so
+vreg rises at about the tail current over Cc. With 10 pF and a 100 nA tail
+that was 15 to 17 mV/us, and the startup bench at ss_cold (1 us ramp)
+printed 81.3 us in the CI run of 09f497d; the late_ref record at ss_cold and
+0 dBm took 115.4 us. Scratch runs of the startup deck at ss_cold (cells of
+the working tree, 2026-12-25) read the time to a regulated vreg, and of the
+ldo_loop deck the phase margin at ff_hot and 0.5 uA:
+
+.. list-table:: Tail and Cc against start-up and margin (scratch runs)
+   :header-rows: 1
+
+   * - Tail, Cc
+     - startup at ss_cold
+     - Margin at ff_hot, 0.5 uA
+     - iq at tt
+   * - 100 nA, 10 pF (as built before)
+     - 82.3 us
+     - 86.7 deg
+     - 1.843 uA
+   * - 150 nA, 10 pF
+     - 58.9 us
+     - not run
+     - not run
+   * - 100 nA, 5 pF
+     - 47.0 us (vreg peaked at 1.4427 V)
+     - 66.7 deg
+     - not run
+   * - 200 nA, 10 pF
+     - 46.2 us
+     - 78.0 deg
+     - 1.946 uA
+   * - 150 nA, 7.2 pF (built)
+     - 44.0 us
+     - 73.3 deg
+     - 1.897 uA
+
+150 nA on 7.2 pF keeps 53 nA of the 2 uA quiescent budget at tt and
+more margin than either change alone.
+
+With the bias off, nothing held the pass gate: the OTA's mirror carries no
+current, so its gate sat where leakage left it, and in the clamp bench's
+cold window (a store at 1.75 V with the bias off and vreg at zero) the
+operating point put it at 5 mV. At the release vreg took 1.24 V from the
+store in 50 ns and then followed it to about 1.85 V while the bias started;
+the pass device cannot pull vreg down, so only the divider drained it
+(clamp_rail record, design notes, Limiter). The hold-off is an inverter on
+the cell's own ibias input: M11, a pfet_01v8_hvt of 0.42 um by 20 um, lifts
+the node hold to vrec while ibias is low, M12 pulls it to ground once the
+bias runs, and M13 (nfet_01v8, 0.42 um by 8 um) on hold pulls the mirror
+down, so that M6 holds the pass gate at vrec. M13 draws about 3 uA from the
+store while the bias is off, and nothing once it runs. M11 is an hvt device
+so that with the bias running (its Vsg about 1 V) it leaks 1 to 3 nA at tt;
+iq at tt read 1.8967 uA with the hold-off and the 150 nA tail, 1.8426 uA
+before. In the same cold window at tt vreg then stayed at zero until the
+bias ran at about 0.3 us, and the clamp's shunt met the carrier alone: vrec
+peaked at 1.9379 V (tt), 1.9296 V (ss_cold) and 1.9435 V (ff_hot), against
+1.9049, 1.8970 and 1.9144 V when vreg shared the store's charge (scratch
+runs of the cold window for 3 to 4 us).
+
+The first netlist of the hold-off with M13 20 um long failed the startup
+deck's operating point at ss_cold (a transient operating point at vrec = 0
+that ended in NaN); 8 um long, it solved.
 
 .. list-table:: Line step in scratch runs: vrec falls 90 mV over 3.1 us and recovers over 1 us, vreg minimum and maximum
    :header-rows: 1
@@ -1518,6 +1622,22 @@ LDO start-up slowed by indirect compensation
    69.2 us at ss_cold and 34.9 us at ff_hot after a 1 us ramp. The diode leaks
    a little in regulation, which moved ldo_dc's output from 1.3998 to 1.4039 V
    at tt and to 1.4082 V at ff_hot, inside the window.
+
+LDO start-up slewed by its tail into Cc
+   With the reference ramped in late, vreg was regulated only 115.4 us after
+   a 0 dBm carrier met an empty store at ss_cold (late_ref record on
+   09f497d), against the 100 us limit. vreg rose at the OTA's 100 nA tail
+   over the 10 pF of Cc, 13 to 17 mV/us. The tail is now 150 nA and Cc
+   7.2 pF (LDO, Start-up slew and the hold-off); startup at ss_cold fell from
+   81.3 to 43.0 us.
+
+Pass device free while the bias starts
+   In the clamp_rail record on 09f497d vreg ended its 70 us cold window at
+   1.4879 V (tt) and 1.5645 V (ss_cold), above its window. With the bias off
+   nothing held the pass gate, which sat at 5 mV, so vreg followed the store
+   to about 1.85 V and drained only through the divider. A hold-off on the
+   cell's ibias input now pulls the OTA's mirror down while the bias is off,
+   so that the mirror holds the pass gate at vrec.
 
 Whole-circuit runs killed
    Two of the six frontend runs ended with signal 9 while all six ran at once,

@@ -292,24 +292,28 @@ outside CI through records/records.toml or a make target.
      - clamp now starts the carrier on a cold store at 1.75 V, just below
        the knee, with the bias off and vreg empty, and prints the peak of
        that window and its time; vrec_max is the larger of both windows.
-       The clamp_rail record (cold window run to 70 us, 2026-12-24) put
-       vrec's peak at 1.8970 to 1.9144 V, 1.7 to 2.1 us after the carrier's
-       start, and showed the clamp settled (under 0.25 mV over the last
-       5 us). Open: vreg reached its window only at ff_hot (56.8 us) and
-       ended at 1.4879 V (tt) and 1.5645 V (ss_cold), because the PMOS pass
-       device is not held off while the bias starts, so vreg follows the
-       store to about 1.85 V and drains slowly (signoff/pending,
-       clamp_regulator_window).
+       The first clamp_rail record (cold window run to 70 us, 2026-12-24)
+       found vreg following the store to about 1.85 V, because nothing held
+       the PMOS pass device off while the bias started. The regulator now
+       has a hold-off on its bias input and a 150 nA tail on 7.2 pF of Cc.
+       The record made again on 2026-12-25 put vrec's peak at 1.9296 to
+       1.9435 V, about 1 us after the carrier's start, with the clamp
+       settled, and vreg in its window from 22.6 to 45.3 us at every corner
+       (design notes, Limiter; doc/attempts/clamp_regulator_window-2.rst).
      - clamp at every corner (locked row clamp); `make clamp_rail` runs
-       the cold window for 70 us.
+       the cold window for 70 us (project rows clamp_rail_vrec and
+       clamp_rail_window, met).
    * - T3
      - The knee moves 2.14 V per volt of vref, so vref 2% high took the
        worst of 60 knee samples to 1.944 V, and with vref late the limiter
        alone holds vrec at 1.39 to 1.63 V with vreg at zero.
      - serious
      - The limiter's divider was moved twice (R1 1944, then 1925, then
-       1912 um) to lower the knee by about 20 mV. Every row holds for vref
-       from 0.686 to 0.714 V (knee, clamp and ldo_dc records at both ends).
+       1912 um) to lower the knee by about 20 mV. Every row held for vref
+       from 0.686 to 0.714 V (knee, clamp and ldo_dc records at both ends)
+       until the regulator's hold-off; since then the clamp at ff_hot reads
+       1.9690 V at 0.714 V, so every row holds from 0.686 to 0.700 V, the
+       ends that were run (datasheet, Reference).
        The start-up with a late reference (late_ref record, 2026-12-24)
        reached vrec's clamp with no overshoot and a regulated vreg by
        63.7 to 90.4 us at 0 dBm at tt and ff_hot and 54.1 to 66.9 us at

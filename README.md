@@ -31,10 +31,9 @@ netlist with estimated wire loads, which is why signoff marks the rows 'on
 the schematic'. The model row compares the model (model/revtag.sv) with
 those transistors; the logic rows come from Icarus and the routed logic.
 The rows after the routing row are the project's own, in
-signoff/revtag.toml. signoff/pending lists what is still open: records made
-outside CI that miss (the regulator's window after the clamp's cold start,
-the start-up with a late reference at ss_cold and 0 dBm) and a crossing of
-stress_max.
+signoff/revtag.toml. signoff/pending lists what is still open: a record
+made outside CI that missed (the start-up with a late reference) and a
+crossing of stress_max.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +109,7 @@ stress_max.
 | rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling; drawn in Magic and simulated from its extraction |
 | limiter | vrec vref vss | 0.405 of vrec against vref in an nfet pair with a 2.2 Mohm load, driving a 100 um by 0.3 um NMOS shunt through a 1:100 diode mirror; self-biased from vrec |
 | bias | vrec vss ibias_ldo ibias_comp | Subthreshold beta multiplier with a capacitive kick and a static start path that cuts itself off |
-| ldo | vrec vref ibias vreg vss | NMOS-input OTA with lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, 2:1 poly divider |
+| ldo | vrec vref ibias vreg vss | NMOS-input OTA with lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, held off while the bias is off, 2:1 poly divider |
 | envdet | rfp rfn venv vdref vss | Small rectifier into two matched diodes: venv a share of one diode's output, vdref a share of a 15 pF hold node charged through the other and discharged in about 90 us |
 | comp | inp inn ibias rx vreg vss | PMOS-input subthreshold comparator with a lightly degenerated cross-coupled load for hysteresis, deciding from 0.02 to 0.5 V of common mode; output stage against its own current sources, so it draws alike in both states |
 | modulator | rfp rfn tx vrec vss | Four cap_var_lvt accumulation varactors in series across the port between two MIMs, gates at vrec/2, wells switched between vrec and 0 from tx by an inverter on vrec |
