@@ -95,7 +95,7 @@ low), and eight crossings between them are recorded in doc/crossings.rst.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 09f497d
+Every figure below comes from the clean-clone CI run of commit e693b6d
 (signoff's own table, SIGNOFF PASS). "Schematic" means the leaf cells'
 schematic netlists with estimated wire loads, with the rectifier core from
 its extracted layout wherever the bench holds it. "Extracted" marks the
@@ -123,42 +123,42 @@ those transistors.
      - extracted, stretch row
    * - Regulated output, lowest over loads of 0.5 to 5 uA
      - at least 1.35 V
-     - 1.4025 V
+     - 1.4014 V
      - ss_cold
      - schematic
    * - Regulated output, highest over loads of 0.5 to 5 uA
      - at most 1.45 V
-     - 1.4089 V
+     - 1.4055 V
      - ff_hot
      - schematic
    * - Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
      - at least 1.35 V
-     - 1.3957 V
+     - 1.3945 V
      - ss_cold sample 3
      - schematic
    * - Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
      - at most 1.45 V
-     - 1.4184 V
+     - 1.4143 V
      - ff_hot sample 20
      - schematic
    * - LDO loop phase margin over the load range
      - at least 45 deg
-     - 86.659 deg
+     - 73.273 deg
      - ff_hot iload=0.5u
      - schematic
    * - Regulated output through a 3.1 us reader pulse at -8 dBm, lowest
      - at least 1.35 V
-     - 1.3915 V
-     - ss_cold iload=5u
+     - 1.3904 V
+     - tt iload=5u
      - schematic
    * - Regulated output through a 3.1 us reader pulse at -8 dBm, highest
      - at most 1.45 V
-     - 1.4225 V
+     - 1.4217 V
      - ff_hot iload=5u
      - schematic
    * - Rectified node at 0 dBm available with the logic unloaded
      - at most 1.95 V
-     - 1.9144 V
+     - 1.9435 V
      - ff_hot
      - schematic
    * - Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner
@@ -168,12 +168,12 @@ those transistors.
      - schematic
    * - Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V
      - at most 100 us
-     - 81.261 us
+     - 42.95 us
      - ss_cold tramp=1u
      - schematic
    * - Front-end quiescent current, logic unloaded, no data
      - at most 2 uA
-     - 1.8426 uA
+     - 1.8967 uA
      - tt
      - schematic
    * - Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples
@@ -198,7 +198,7 @@ those transistors.
      - schematic
    * - Rectified output of the model against the transistors at -8 dBm, into 10 uA
      - at most 60 mV
-     - 1.635 mV
+     - 1.634 mV
      - ff_hot
      - model against schematic
    * - Self-checking logic bench around the model, failed checks
@@ -248,12 +248,12 @@ those transistors.
      - schematic
    * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest
      - at least 1.35 V
-     - 1.4029 V
+     - 1.4015 V
      - ss_cold
      - schematic
    * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest
      - at most 1.45 V
-     - 1.4106 V
+     - 1.4086 V
      - ff_hot
      - schematic
    * - Rectified node through the reader frame at -8 dBm, highest
@@ -263,7 +263,7 @@ those transistors.
      - schematic
    * - Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V
      - at most 200 us
-     - 93.947 us
+     - 69.265 us
      - ss_cold restart=1 tramp=1u
      - schematic
    * - Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states
@@ -283,7 +283,7 @@ those transistors.
      - schematic
    * - Front-end quiescent current with rx low, logic unloaded, no data
      - at most 2 uA
-     - 1.8427 uA
+     - 1.8968 uA
      - tt
      - schematic
    * - rx edges missed or added across a 12.5 us delimiter of 80% depth at 0 dBm, from CW
@@ -312,19 +312,18 @@ vref.
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg
 stays at zero, so the tag waits there until the reference arrives. The
 reference must therefore run from vrec and start while vrec is below about
-1.4 V. The late_ref record (`make late_ref`, run on 2026-12-24) ramps vref
-from 0 to 0.70 V over 20 us through 1 Mohm once vrec passes 1 V, from an
-empty store with 1 uA on vreg. vrec rose to its clamp with no overshoot
-(peak 1.852 to 1.875 V) and vreg was regulated, counted from the carrier's
-start, at:
+1.4 V. The late_ref record (`make late_ref`, run on 2026-12-25 on the
+design of this commit) ramps vref from 0 to 0.70 V over 20 us through
+1 Mohm once vrec passes 1 V, from an empty store with 1 uA on vreg. vrec
+rose to its clamp with no overshoot (peak 1.852 to 1.875 V) and vreg was
+regulated, counted from the carrier's start, at:
 
-- 0 dBm: 90.4 us (tt), 115.4 us (ss_cold), 63.7 us (ff_hot);
-- -8 dBm: 54.1 us (tt), 66.9 us (ss_cold), 60.8 us (ff_hot).
+- 0 dBm: 58.8 us (tt), 72.9 us (ss_cold), 43.0 us (ff_hot);
+- -8 dBm: 50.0 us (tt), 63.0 us (ss_cold), 44.4 us (ff_hot).
 
-With a reference that behaves so, the tag is ready within 100 us except at
-ss_cold and 0 dBm, where vreg is regulated only at 115.4 us; that start-up
-stays open (design notes, Limiter). The reference must reach 0.70 V within
-about 20 us of vrec passing 1 V for these figures to hold.
+With a reference that behaves so, the tag is ready within 100 us at every
+corner and both powers. The reference must reach 0.70 V within about 20 us
+of vrec passing 1 V for these figures to hold.
 
 Quiescent current
 -----------------
@@ -404,7 +403,7 @@ Reader frame
 .. image:: frame.png
 
 The whole front end with its logic at tt and -8 dBm with 5 uA on vreg
-(bench frontend, in the clean-clone CI run of commit 09f497d): the
+(bench frontend, in the clean-clone CI run of commit e693b6d): the
 delimiter, two data-0 symbols and the logic's FM0 reply (1, 0). The logic
 recovered the delimiter and both data-0 symbols. vreg carries the 2.56 MHz
 clock's 2 pC steps, and vrec droops through each reader pulse and recovers
@@ -416,11 +415,12 @@ Wake from an empty store
 .. image:: wake.png
 
 The model from an empty store at tt and -8 dBm with 1 uA on vreg
-(`make model_records`, commit 09f497d). The dashed line marks where vreg
-entered its window and stayed there on transistors, 48.4 us, in the whole
-front end's own run (`make wake`, bench wake at tt), which was made on
-commit 2cf1b52, before the present envdet, comparator and limiter divider,
-and not made again. The model is 17% slower there, 56.5 us.
+(`make model_records`, 2026-12-25, the design of this commit). The dashed
+line marks where vreg entered its window and stayed there on transistors,
+45.8 us, in the whole front end's own run (`make wake`, bench wake at tt,
+same design and day; 56.4 us at ss_cold and 35.3 us at ff_hot). The model
+is 25% faster there, 34.5 us, because its regulator is a first-order lag
+that does not slew.
 
 Rectifier core
 ~~~~~~~~~~~~~~

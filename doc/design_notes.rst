@@ -200,11 +200,12 @@ With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg at
 zero, so the reference must run from vrec and start while vrec is below about
 1.4 V. late_ref starts an empty store and ramps vref from 0 to 0.70 V over
 20 us through the same 1 Mohm once vrec passes 1 V, with the logic's 1 uA
-on vreg, and runs for 130 us (the late_ref record, `make late_ref`, run on
-2026-12-24 on the design of this commit; -8 dBm at every corner by
-`signoff sim records/records.toml late_ref --corner C --at pav_dbm=-8`).
-The time to a regulated vreg is counted from the carrier's start to the last
-time vreg was outside 1.35 to 1.45 V.
+on vreg, and runs for 130 us (the late_ref record, `make late_ref J=6`, run
+on 2026-12-25 on the design of this commit, beside 3 to 6 other record runs
+on 8 cores: 120 minutes a run at 0 dBm and 90 at -8 dBm). The time to a
+regulated vreg is counted from the carrier's start to the last time vreg
+was outside 1.35 to 1.45 V. The first record, on 09f497d (2026-12-24),
+is in doc/attempts/late_ref-1.rst.
 
 .. list-table:: late_ref, start-up from an empty store with the reference ramped in
    :header-rows: 1
@@ -213,45 +214,48 @@ time vreg was outside 1.35 to 1.45 V.
      - vrec passes 1 V
      - vrec's peak
      - vreg regulated from
+     - On 09f497d
    * - tt, 0 dBm
      - 2.93 us
-     - 1.8733 V
+     - 1.8737 V
+     - 58.8 us
      - 90.4 us
    * - ss_cold, 0 dBm
      - 3.36 us
-     - 1.8713 V
+     - 1.8716 V
+     - 72.9 us
      - 115.4 us
    * - ff_hot, 0 dBm
      - 2.57 us
-     - 1.8751 V
+     - 1.8752 V
+     - 43.0 us
      - 63.7 us
-   * - ss_cold, -8 dBm
-     - 12.55 us
-     - 1.8549 V
-     - 66.9 us
    * - tt, -8 dBm
-     - 10.43 us
-     - 1.8545 V
+     - 10.41 us
+     - 1.8544 V
+     - 50.0 us
      - 54.1 us
+   * - ss_cold, -8 dBm
+     - 12.54 us
+     - 1.8549 V
+     - 63.0 us
+     - 66.9 us
    * - ff_hot, -8 dBm
-     - 8.79 us
-     - 1.8518 V
+     - 8.75 us
+     - 1.8515 V
+     - 44.4 us
      - 60.8 us
 
 vrec waited at 1.4 to 1.6 V while vref rose and then reached its clamp with
-no overshoot: its peak is the level where it settles. The time to a
-regulated vreg passes the start-up limit of 100 us at ss_cold and 0 dBm.
-Once vref has settled, vreg rose at 13 to 15 mV/us there (tt 18 mV/us,
-ff_hot 29 mV/us) against about 37 mV/us at ss_cold and -8 dBm. In those
-four runs (the -8 dBm waveforms at tt and ff_hot were not read) vreg then rose to about 1.34 V (1.47 V at -8 dBm), fell back by 70 to
-170 mV as the regulator's loop came out of its start, and only then rose
-into its window; at ss_cold and 0 dBm that dip came at 90 to 99 us. The
-runs show the slow rise at 0 dBm, where the shunt carries the rectifier's
-300 uA and vrec carries the carrier's larger ripple, but not its cause;
-that is not yet analysed. The row stands in
-signoff/pending (late_ref), at its first recorded attempt on this design.
-The 0 dBm runs took about 85 minutes each and the -8 dBm runs about
-60 minutes on one core.
+no overshoot: its peak is the level where it settles. Every run is now
+regulated within the start-up limit of 100 us, the latest at ss_cold and
+0 dBm with 27 us to spare. On 09f497d vreg rose there at 13 to 15 mV/us,
+the OTA's 100 nA tail over 10 pF of Cc (LDO, Start-up slew and the
+hold-off); the 150 nA tail on 7.2 pF roughly doubled that rate. At -8 dBm
+the time is set mostly by vrec's own rise and the reference's ramp, so it
+moved less. vreg still passes 1.30 V, stalls or falls back by up to 25 mV
+as the loop leaves its slew, and then enters its window (read from the
+runs' late_ref.txt).
 
 Rectifier and antenna match
 ---------------------------
@@ -925,9 +929,10 @@ so that with the bias running (its Vsg about 1 V) it leaks 1 to 3 nA at tt;
 iq at tt read 1.8967 uA with the hold-off and the 150 nA tail, 1.8426 uA
 before. In the same cold window at tt vreg then stayed at zero until the
 bias ran at about 0.3 us, and the clamp's shunt met the carrier alone: vrec
-peaked at 1.9379 V (tt), 1.9296 V (ss_cold) and 1.9435 V (ff_hot), against
-1.9049, 1.8970 and 1.9144 V when vreg shared the store's charge (scratch
-runs of the cold window for 3 to 4 us).
+peaked at 1.9381 V (tt), 1.9296 V (ss_cold) and 1.9435 V (ff_hot), against
+1.9049, 1.8970 and 1.9144 V when vreg shared the store's charge (clamp,
+`signoff sim signoff/revtag.toml clamp --corner tt,ss_cold,ff_hot` on
+2026-12-25, and the clean-clone CI run of the commit that made the repair).
 
 The first netlist of the hold-off with M13 20 um long failed the startup
 deck's operating point at ss_cold (a transient operating point at vrec = 0
@@ -1120,8 +1125,10 @@ Wake from an empty store
 `make wake J=3` (bench wake in records/records.toml) runs the whole front end
 from an empty store (every node at zero) at -8 dBm, with 1.4 Mohm on vreg
 for the logic's 1 uA, for 150 us at a 50 ps step, and reads the last time at
-which vreg was outside 1.35 to 1.45 V. It ran on the netlists of the commit
-that records it, one ngspice thread a corner:
+which vreg was outside 1.35 to 1.45 V. It ran on 2026-12-25 on the design of
+the commit that records it (the regulator with its hold-off and 150 nA
+tail), one ngspice thread a corner, beside 6 to 9 other record runs on
+8 cores:
 
 .. list-table:: wake, `signoff sim records/records.toml wake -j 3 --corner tt,ss_cold,ff_hot`
    :header-rows: 1
@@ -1132,24 +1139,25 @@ that records it, one ngspice thread a corner:
      - vrec at 150 us
      - Wall time of the run
    * - tt
-     - 48.4 us
-     - 1.4043 V
-     - 1.8711 V
-     - 58 min
+     - 45.8 us
+     - 1.4023 V
+     - 1.8544 V
+     - 98 min
    * - ss_cold
-     - 59.8 us
-     - 1.4026 V
-     - 1.8715 V
-     - 58 min
+     - 56.4 us
+     - 1.4015 V
+     - 1.8548 V
+     - 99 min
    * - ff_hot
-     - 36.9 us
-     - 1.4086 V
-     - 1.8681 V
-     - 55 min
+     - 35.3 us
+     - 1.4053 V
+     - 1.8513 V
+     - 97 min
 
 The tag wakes at every corner, and the store then sits on the limiter's
-clamp. A run of the same bench with the comparator's earlier loads (1111
-and 666 um), made first in this round, gave the same times within 0.02 us.
+clamp. The record before the regulator's repair (commit 2cf1b52, with an
+earlier envdet, comparator and limiter divider) read 48.4, 59.8 and
+36.9 us.
 
 Crossings
 ---------
@@ -1180,6 +1188,19 @@ samples 1.887 to 1.916 V. The limiter's margin fell to 46.2 degrees at ss,
 (2.476 V at least at -11 dBm). startup's worst crossing was 73.6 us and the
 restart's 94.5 us, the LDO held 1.4027 to 1.4103 V with at least 86.1
 degrees, and onset kept vreg within 1.4029 to 1.4122 V.
+
+After the regulator's repair (150 nA tail, 7.2 pF, hold-off) ldo_dc,
+ldo_loop and startup were run again at the eight crossings (`signoff sim
+records/records.toml BENCH -j 3 --corner ... --samples 0`, 2026-12-25): the
+LDO held 1.4014 to 1.4069 V with at least 73.1 degrees (ff_low_supply,
+0.5 uA), startup's worst crossing was 39.9 us (ss_high_supply) and the
+restart's 69.3 us. clamp, run again the same way, read 1.9239 to
+1.9471 V over the eight crossings, highest at ff, 1.95 V, 0 C (ff_cold),
+3 mV under its 1.95 V row: the hold-off raised the clamp's cold peak by
+about 30 mV there as at the three corners. doc/crossings.rst still holds
+the tables of the run before the repair for those four benches and for the
+rest; onset and stress, which also hold the whole front end, were not run
+again at the crossings.
 
 Schematics
 ----------
@@ -1304,16 +1325,16 @@ rect's 15 ps step between 1.4 and 3.0 V at tt.
 `make model_records` runs the model at tt: a power sweep from -14 to 0 dBm
 through the frontend's frame with 5 uA, the long command frame (delimiter
 and 16 data-0 symbols) at 0.5 and 5 uA, and the wake from an empty store at
--8 dBm with 1 uA. Run on commit 09f497d's model/revtag_tt.params, every
-frame decoded with no errors, vrec stayed between 1.611 V (-14 dBm) and
-1.883 V (0 dBm) over the sweep, and the long frame's store fell to 1.667 V
-at 5 uA. The wake took 56.5 us on the model against 48.4 us on transistors
-(make wake, tt), 17% slow; with each corner's parameters it took 70.0 us at
-ss_cold and 45.2 us at ff_hot against 59.8 and 36.9 us. The transistor wake
-and the model's corner wakes were made on commits 2cf1b52 and aac3fe5, with
-the first envdet, the comparator before its low common-mode repair and the
-limiter's R1 at 1944 um, and were not made again (make wake takes about an
-hour a corner). The model's venv law comes from one 90% pulse at -8 dBm; its
+-8 dBm with 1 uA. Run on 2026-12-25 on the model/revtag_tt.params of the
+regulator's repair (made by `make model_params`), every frame decoded with
+no errors, vrec stayed between 1.609 V (-14 dBm) and 1.883 V (0 dBm) over
+the sweep, and the long frame's store fell to 1.666 V at 5 uA. The wake
+took 34.5 us on the model against 45.8 us on transistors (make wake, tt, on
+the same design), 25% fast: the model's regulator is a first-order lag
+(ldo_tau_s 7.8 us from ldo_loop's crossover), which does not slew. Before
+the repair the model took 56.5 us against 48.4 us on commit 2cf1b52. The
+model's corner wakes (70.0 us at ss_cold and 45.2 us at ff_hot on commit
+aac3fe5's parameters) were not made again. The model's venv law comes from one 90% pulse at -8 dBm; its
 vdref is the present envdet's held share of venv (0.755 of venv at tt,
 approach 0.36 us, hold 82 us, from the model bench).
 

@@ -314,14 +314,16 @@ outside CI through records/records.toml or a make target.
        until the regulator's hold-off; since then the clamp at ff_hot reads
        1.9690 V at 0.714 V, so every row holds from 0.686 to 0.700 V, the
        ends that were run (datasheet, Reference).
-       The start-up with a late reference (late_ref record, 2026-12-24)
-       reached vrec's clamp with no overshoot and a regulated vreg by
-       63.7 to 90.4 us at 0 dBm at tt and ff_hot and 54.1 to 66.9 us at
-       -8 dBm at every corner, but only by 115.4 us at ss_cold and 0 dBm,
-       past the 100 us start-up limit (signoff/pending, late_ref).
+       The start-up with a late reference first reached a regulated vreg
+       only by 115.4 us at ss_cold and 0 dBm (late_ref record on 09f497d),
+       because vreg slewed at the OTA's 100 nA tail over 10 pF. With a
+       150 nA tail on 7.2 pF the record made again on 2026-12-25 reached
+       vrec's clamp with no overshoot and a regulated vreg by 43.0 to
+       72.9 us at 0 dBm and 44.4 to 63.0 us at -8 dBm at every corner
+       (design notes, Limiter; doc/attempts/late_ref-2.rst).
      - knee with 20 samples at each corner (locked row clamp_mismatch,
        project row knee_floor_mismatch); `make vref_records`; `make
-       late_ref` (signoff/pending, late_ref).
+       late_ref` (project rows late_ref_vrec and late_ref_ready, met).
    * - T4
      - At 0.05 V of common mode the input pair left saturation at ff,
        70 C, and the hysteresis over 40 samples fell to 0.98 to 10.6 mV.
