@@ -1167,7 +1167,8 @@ Crossings
 run. It ran on the drawn rectifier with the antenna of its second match
 (502 ohm, 283.2 nH), the resistors on res_high_po, the 16-device start chain
 and the comparator with 555 and 333 um loads, the netlists of the commit that
-records it. Every row held except one, which stands in signoff/pending:
+records it. Every row held except one, which stood in signoff/pending
+(crossing_stress) until the run of 2026-12-25 below:
 
 - stress read 1.9517 V at ss, 1.95 V, 0 C (ss_high_supply). The bench holds
   vrec at the crossing's 1.95 V through 10 ohm against the limiter, and the
@@ -1175,6 +1176,15 @@ records it. Every row held except one, which stands in signoff/pending:
   the limiter holds vrec near 1.91 V at 0 dBm (clamp read 1.902 to 1.918 V
   at the same crossings). The next highest crossing read 1.9449 V (ff, 1.95 V,
   0 C).
+- stress run again at the eight crossings on the design of e693b6d
+  (`signoff sim records/records.toml stress -j 8 --corner ... --samples 0`,
+  2026-12-25) read at most 1.9489 V, on the modulator at ss_high_supply,
+  where the limiter held vrec at 1.938 V through the bench's 10 ohm; the
+  next highest was 1.9423 V (ff_cold). The row holds at every crossing, by
+  1.1 mV at the highest, and crossing_stress left signoff/pending. Between
+  the two runs the limiter's divider was moved (R1 1912 um), envdet and the
+  comparator were repaired and the regulator gained its hold-off; which of
+  these lowered the modulator's figure by 2.8 mV was not traced.
 
 The first run of this round, with the comparator's loads at 1111 and 666 um,
 read the hysteresis under 20 mV in 2 of 320 samples, both at ff and 70 C:

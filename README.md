@@ -31,8 +31,11 @@ netlist with estimated wire loads, which is why signoff marks the rows 'on
 the schematic'. The model row compares the model (model/revtag.sv) with
 those transistors; the logic rows come from Icarus and the routed logic.
 The rows after the routing row are the project's own, in
-signoff/revtag.toml. signoff/pending lists what is still open: a crossing
-of stress_max, recorded outside CI.
+signoff/revtag.toml. signoff/pending lists what is still open; it is
+empty: the last open rows, records made outside CI (the regulator's window
+after the clamp's cold start, the start-up with a late reference and a
+crossing of stress_max), were met when made again on 2026-12-25 (design
+notes, Limiter and Crossings).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
