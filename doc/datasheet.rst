@@ -95,8 +95,9 @@ low), and eight crossings between them are recorded in doc/crossings.rst.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit e693b6d
-(signoff's own table, SIGNOFF PASS). "Schematic" means the leaf cells'
+Every figure below comes from the clean-clone CI run of commit 5997de7
+(signoff's own table, SIGNOFF PASS; the run of e693b6d, the same design,
+printed the same table). "Schematic" means the leaf cells'
 schematic netlists with estimated wire loads, with the rectifier core from
 its extracted layout wherever the bench holds it. "Extracted" marks the
 rectifier rows, whose bench holds the extracted core with envdet and the

@@ -22,7 +22,7 @@ thesis, 2013), sections 3.2 to 3.5.
 ## Results
 
 The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
-on a clean clone of commit e693b6d on 2026-12-25, which ended SIGNOFF PASS
+on a clean clone of commit 5997de7 on 2026-12-25, which ended SIGNOFF PASS
 for both revtag.toml and rectifier.toml, with every analog block as
 transistors. The rectifier core is simulated from its extracted layout
 (capacitance only) in every bench that holds it (rect, model, and every
@@ -87,21 +87,24 @@ notes, Limiter and Crossings).
 - At 0 dBm and 80% depth the delimiter bench counted no rx error at any
   corner, with vdref 64.3 (ff_hot) to 112.3 mV (ss_cold) above venv at the
   end of the delimiter.
-- That CI run of e693b6d took 28.1 minutes of wall time and 180.2
-  CPU-minutes (user 10724.7 s and system 90.3 s, from `/usr/bin/time`
-  around `.ci/run`) on an 8-core machine, with one niced record run beside
-  it for its first minute and five for its last 5 minutes. A clean-clone
-  CI run of aac3fe5 (the model, logic and datasheet commit) on the same
-  machine on 2026-12-24, with 7 to 14 record runs beside it, took 45.7
-  minutes of wall time and 183.4 CPU-minutes (user 10864.3 s, system
-  139.3 s), so CPU time is 3.2 CPU-minutes under it. The run of 09f497d
-  took 164.4 CPU-minutes, 15.8 fewer; the times of the longest runs below
-  are within 2.4 minutes of that run's, so they do not explain the
-  difference, which was not traced further. All three runs are over the project's
-  budget of 150 CPU-minutes. In the run of e693b6d, read from each run
-  folder's file times, the six co-simulated frontend runs took 75.9 minutes
-  between them (12.2 to 13.1 each), clamp's three runs 24.7, delimiter's
-  16.8 and stress's 7.3.
+- That CI run of 5997de7 took 30.0 minutes of wall time and 194.1
+  CPU-minutes (user 11545.8 s and system 102.4 s, from `/usr/bin/time`
+  around `.ci/run`) on an 8-core machine with nothing else running. A
+  clean-clone CI run of e693b6d (the same design; 5997de7 adds records and
+  documents) on the same machine and day printed the same table in 28.1
+  minutes of wall time and 180.2 CPU-minutes (user 10724.7 s, system
+  90.3 s), with one niced record run beside it for its first minute and five
+  for its last 5 minutes; the two runs differ by 13.9 CPU-minutes with no
+  change that CI simulates, which was not traced. A clean-clone CI run of
+  aac3fe5 (the model, logic and datasheet commit) on an 8-core machine of
+  the same kind on 2026-12-24, before a restart, with 7 to 14 record runs
+  beside it, took 45.7 minutes of wall
+  time and 183.4 CPU-minutes (user 10864.3 s, system 139.3 s), so the run of
+  5997de7 is 10.7 CPU-minutes over it. All these runs are over the
+  project's budget of 150 CPU-minutes. In the run of 5997de7, read from
+  each run folder's file times, the six co-simulated frontend runs took
+  81.2 minutes between them (13.1 to 14.2 each), clamp's three runs 26.4,
+  delimiter's 17.9 and stress's 8.0.
 - signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
   decks, an LVS match, rect_vout on the extracted netlist, and a planted
   layout fault that LVS refuses. revtag.toml plants a divider slip that
