@@ -1206,11 +1206,12 @@ LDO held 1.4014 to 1.4069 V with at least 73.1 degrees (ff_low_supply,
 0.5 uA), startup's worst crossing was 39.9 us (ss_high_supply) and the
 restart's 69.3 us. clamp, run again the same way, read 1.9239 to
 1.9471 V over the eight crossings, highest at ff, 1.95 V, 0 C (ff_cold),
-3 mV under its 1.95 V row: the hold-off raised the clamp's cold peak by
-about 30 mV there as at the three corners. doc/crossings.rst still holds
-the tables of the run before the repair for those four benches and for the
-rest; onset and stress, which also hold the whole front end, were not run
-again at the crossings.
+3 mV under its 1.95 V row (the run before the repair read 1.902 to
+1.918 V at the crossings; the hold-off raised the clamp's cold peak by 23 to
+34 mV at the three corners). stress was run again too (above). onset, which
+also holds the whole front end, was not run again at the crossings.
+doc/crossings.rst still holds the tables of the run before the repair for
+every bench.
 
 Schematics
 ----------
