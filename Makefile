@@ -58,7 +58,7 @@ crossings: netlists layout
 	done
 	python3 records/report.py build/crossings $(CROSSINGS) $(CROSSING_BENCHES) > doc/crossings.rst
 
-# the whole front end from an empty store at -8 dBm, 1 uA on vreg, at each corner
+# the whole front end from an empty store at -8 dBm, 1 and 5 uA on vreg, at each corner
 wake: netlists layout
 	signoff sim records/records.toml wake $(JOBS) --corner tt,ss_cold,ff_hot --out build/wake
 

@@ -7,6 +7,7 @@ startup: bias and regulator from a vrec ramp, or from a part-charged store on a 
 .param vopen = 2.2
 .param vstore = 0.65
 .param vref_v = 0.7
+.param iload = 1u
 
 .include bench/antenna.inc
 .include bench/wires.inc
@@ -37,8 +38,8 @@ bfeed 0 vrec i = {feed*restart}*min(1, time/100n)*min(1, max(0, ({vopen} - v(vre
 * time from which readiness is counted: the end of the ramp, or the start of the feed
 vready_from ready_from 0 {(1 - restart)*tramp}
 
-* the logic draws about 1 uA once the rail is up
-rlogic vreg 0 1.4meg
+* the logic as a resistance that draws iload at 1.4 V
+blogic vreg 0 i = {iload}*v(vreg)/1.4
 
 * only what the measurements read, to keep the run's memory small
 .save v(vreg) v(vrec) v(ready_from) v(xtag.xbias.nd)
@@ -49,6 +50,7 @@ run
 let last = length(time) - 1
 let vreg_end = v(vreg)[last]
 echo "vreg_final = $&vreg_end"
+meas tran vreg_peak max v(vreg)
 meas tran vrec_bias_start find v(vrec) when v(xtag.xbias.nd)=0.3 rise=1
 if (vreg_end lt 1.35) or (vreg_end gt 1.45)
   echo "error: vreg is $&vreg_end V at the end of the run, outside 1.35 to 1.45 V, so the front end never became ready"

@@ -1,6 +1,7 @@
 wake: whole front end from an empty store at -8 dBm until the regulated output is in range
 .param pav_dbm = -8
 .param tstop = 150u
+.param iload = 1u
 
 .include bench/antenna.inc
 .include bench/wires.inc
@@ -13,8 +14,8 @@ rref vref_drive vref 1meg
 vtx tx 0 0
 crx rx 0 5f
 
-* the logic draws about 1 uA once the rail is up
-rlogic vreg 0 1.4meg
+* the logic as a resistance that draws iload at 1.4 V
+blogic vreg 0 i = {iload}*v(vreg)/1.4
 
 * Every node starts at zero: the operating point is taken with the carrier off.
 .ic v(vrec)=0 v(vreg)=0
@@ -28,6 +29,7 @@ let vreg_end = v(vreg)[length(time) - 1]
 let vrec_end = v(vrec)[length(time) - 1]
 echo "vreg_end = $&vreg_end"
 echo "vrec_end = $&vrec_end"
+meas tran vreg_peak max v(vreg)
 
 * TRACES FOR THE DATASHEET
 let vrec = v(vrec)
