@@ -12,8 +12,8 @@ C {iopin.sym} -260 720 0 1 {name=p5 lab=vss}
 N -260 -520 1920 -520 {lab=vrec}
 N -260 720 1920 720 {lab=vss}
 T {ERROR AMPLIFIER} 100 -660 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 1 {name=M5 model=pfet_01v8 spiceprefix=X W=4 L=8 nf=1 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=M6 model=pfet_01v8 spiceprefix=X W=4 L=8 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 1 {name=M5 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
 N 380 -470 380 -520 {lab=vrec}
 N 620 -470 620 -520 {lab=vrec}
 C {lab_pin.sym} 380 -440 0 0 {name=l1 lab=vrec}
@@ -27,7 +27,10 @@ C {lab_wire.sym} 500 -380 0 0 {name=l3 lab=mirror}
 T {M5, M6: 4/8, the mirror's
 mismatch set most of the
 offset at 1/2, so its area
-grew 16 times} -230 -490 0 0 0.25 0.25 {}
+grew 16 times; lvt, because
+standard devices stalled with
+the store near 1 V at ss_cold
+and let vreg follow it} -230 -500 0 0 0.25 0.25 {}
 T {lifts the gate close to vrec
 at light load} 640 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -300 0 0 {name=M9 model=nfet_01v8_lvt spiceprefix=X W=8 L=0.5 nf=2 mult=1}
@@ -132,23 +135,34 @@ C {lab_pin.sym} 700 0 2 0 {name=l24 lab=vss}
 N 700 30 700 720 {lab=vss}
 T {C1: 7 pF into the cascode
 source, not onto the pass gate;
-keeps 73 degrees at ff_hot} 730 -120 0 0 0.25 0.25 {}
+94 degrees at ff_hot, 0.5 uA} 730 -120 0 0 0.25 0.25 {}
 T {M10: clamps the compensation
 node when vreg rises fast at
 power-up, off in regulation} 730 40 0 0 0.25 0.25 {}
 T {DIVIDER} 1240 -660 0 0 0.5 0.5 {}
 N 1200 -410 1200 -380 {lab=vreg}
-N 1200 -380 1360 -380 {lab=vreg}
+N 1200 -380 1260 -380 {lab=vreg}
+N 1260 -380 1360 -380 {lab=vreg}
+N 1260 -380 1260 -250 {lab=vreg}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -320 2 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=7709 mult=1}
 N 1200 -380 1200 -350 {lab=vreg}
 C {lab_pin.sym} 1220 -320 2 0 {name=l25 lab=vss}
 N 1200 -290 1200 -65 {lab=fb}
-N 1200 -65 1280 -65 {lab=fb}
+N 1200 -65 1260 -65 {lab=fb}
+N 1260 -65 1280 -65 {lab=fb}
+N 1260 -190 1260 -65 {lab=fb}
 C {lab_pin.sym} 1280 -65 2 0 {name=l32 lab=fb}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 40 2 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=7709 mult=1}
 N 1200 -65 1200 10 {lab=fb}
 C {lab_pin.sym} 1220 40 2 0 {name=l33 lab=vss}
 N 1200 70 1200 720 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -220 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+T {CF: 0.8 pF across R1,
+twice the tap's own
+0.37 pF, so fb leads
+vreg on a fast rise and
+the loop lets go before
+vreg passes its window} 1275 -178 0 0 0.25 0.25 {}
 T {R1, R2: 15 Mohm as two equal
 high_po strings for an exact
 2:1 ratio, one instance each} 1230 120 0 0 0.25 0.25 {}

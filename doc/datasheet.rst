@@ -346,12 +346,12 @@ the limiter clamping, not a quiescent draw.
      - 1.897 uA
      - 45.0 and 135.1 nA
    * - ss_cold
-     - 1.582 uA
+     - 1.583 uA
      - 1.582 uA
      - 39.2 and 117.5 nA
    * - ff_hot
-     - 2.857 uA
-     - 2.864 uA
+     - 2.856 uA
+     - 2.863 uA
      - 53.0 and 158.9 nA
 
 The specification limits the quiescent current at tt only (2 uA); signoff
@@ -488,9 +488,11 @@ Changes from the published design
   pinned the gate to vreg, so vreg followed the store down through a reader
   pulse (1.3455 V at tt). Through the cascode the gate follows vrec instead.
 - The regulator holds its pass device off while the bias is off (three
-  small devices on its own bias input pull the OTA's mirror down), so that
-  vreg does not follow the store up before its loop runs; a PMOS pass device
-  cannot pull vreg back down.
+  small devices on its own bias input pull the OTA's mirror down), and
+  0.8 pF across the divider's upper string lets the divider's tap lead vreg
+  while the store charges, so that vreg rises into its window from below
+  instead of following the store past it. A PMOS pass device cannot pull
+  vreg back down.
 - The limiter compares 0.405 of vrec with vref in an nfet pair and drives a
   100 um shunt through a 1:100 diode mirror. The published limiter senses
   vrec with a device stack. A stack's knee moved with threshold and

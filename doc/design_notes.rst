@@ -826,15 +826,16 @@ modulator's unused ports.
 LDO
 ---
 
-The LDO is an NMOS-input OTA (lvt pair) with a PMOS mirror on vrec, folded
-through lvt cascodes, driving a pfet_01v8 pass device of 80 um by 0.5 um. Cc
-(7.2 pF, 60 um by 60 um; 10 pF until the start-up repair below) runs from
-vreg to the cascode's source, not to the pass gate, and the pass gate is tied
-to vrec by 1 pF in series with 1 Mohm. The divider is 15 Mohm of
-res_high_po, two equal 7709 um strings, for vreg = 2 vref. The OTA's tail is
-three times the 50 nA that the bias cell gives it (twice until the same
-repair), and a hold-off of three small devices keeps the pass device off
-while the bias is off.
+The LDO is an NMOS-input OTA (lvt pair) with an lvt PMOS mirror on vrec,
+folded through lvt cascodes, driving a pfet_01v8 pass device of 80 um by
+0.5 um. Cc (7.2 pF, 60 um by 60 um; 10 pF until the start-up repair below)
+runs from vreg to the cascode's source, not to the pass gate, and the pass
+gate is tied to vrec by 1 pF in series with 1 Mohm. The divider is 15 Mohm
+of res_high_po, two equal 7709 um strings, for vreg = 2 vref, with CF
+(0.8 pF, 20 um by 20 um) across the upper string. The OTA's tail is three
+times the 50 nA that the bias cell gives it (twice until the same repair),
+and a hold-off of three small devices keeps the pass device off while the
+bias is off.
 
 The input pair and its PMOS mirror are 4 um by 8 um each. With the first
 cut's 2 um by 4 um pair and 1 um by 2 um mirror the offset at vreg was
@@ -975,6 +976,95 @@ or vreg near vrec. Each operating point is checked (divider ratio, fb near
 vref, vreg below vrec, bias running) before a figure is printed. At 5 uA the
 loop's phase stays above -180 degrees up to 100 MHz, so ldo_loop prints a
 line saying so instead of a gain margin.
+
+Rise into the window
+~~~~~~~~~~~~~~~~~~~~
+
+While the store charges at -8 dBm, vrec rises at about 0.1 V/us, and the
+pass device, its gate held low by the saturated OTA, carries vreg up behind
+it at the same rate. The divider's tap carries about 0.37 pF of its own (the
+input device's gate and the two strings; a pole at 113 kHz through 3.8 Mohm
+in a scratch AC run at tt), so fb lagged half of vreg by about 58 mV, or
+1.1 us. In the scratch run of the fed store at ff_hot with 1 uA (below), fb
+reached vref only with vreg at 1.529 V, and in the 0.66 us that the OTA's
+150 nA took to lift the pass gate vreg rose on to 1.567 V.
+
+CF, 0.8 pF across the upper string, is about twice the tap's own
+capacitance, so the divider is overcompensated: on a fast rise fb takes
+about two thirds of vreg's step and settles to half of it with a time
+constant of about 4.6 us. The loop lets go of the pass gate before vreg
+reaches its set point, and vreg then rises into its window from below. The
+zero and pole that CF adds lie near 25 and 35 kHz, around the loop's
+crossover, and raised the phase margin (ldo_loop, 94.4 against 73.3 degrees
+at ff_hot and 0.5 uA).
+
+The mirror was pfet_01v8 and is now pfet_01v8_lvt of the same size. With
+the store held at 1.0 V at ss_cold the bias still runs, but the mirror of
+standard devices conducted next to nothing, so the cascode pulled the pass
+gate to ground and vreg followed the store. When the store came back, the
+OTA took the gate only with the store near 1.5 V, after vreg had followed
+it past 1.45 V. The lvt mirror keeps the OTA working there.
+
+The table gives the highest vreg in scratch runs with signoff's corner
+models: a copy of the startup deck whose empty store is fed by the model's
+rectifier law at -8 dBm (isc (1 - (vrec/voc)^k), with the model bench's
+parameters at each corner), the startup deck's ramps with 0.5 uA, and a
+store at 1.85 V that falls in 10 us to 0, 0.65 or 1.0 V, stays there for
+50 us and returns to 1.85 V in 10 us with 1 uA. Each entry is the highest
+of tt, ss_cold and ff_hot.
+
+.. list-table:: Highest vreg on the way up (scratch runs)
+   :header-rows: 1
+
+   * - Case
+     - As built before
+     - CF 0.52 pF
+     - CF 0.52 pF, lvt mirror
+     - CF 0.82 pF, lvt mirror (built)
+   * - Store fed at -8 dBm, 1 uA
+     - 1.567 V (ff_hot)
+     - 1.405 V
+     - 1.402 V
+     - 1.402 V
+   * - Store fed at -8 dBm, 5 uA
+     - 1.493 V (ff_hot)
+     - 1.405 V
+     - 1.401 V
+     - 1.401 V
+   * - Ramp of 10 us, 0.5 uA
+     - 1.581 V (ff_hot)
+     - 1.405 V
+     - 1.402 V
+     - 1.402 V
+   * - Ramp of 30 us, 0.5 uA
+     - 1.541 V (tt)
+     - 1.405 V
+     - 1.402 V
+     - 1.402 V
+   * - Store back from 0 V
+     - 1.615 V (tt)
+     - 1.405 V
+     - 1.401 V
+     - 1.400 V
+   * - Store back from 0.65 V
+     - 1.540 V (ss_cold)
+     - 1.405 V
+     - 1.401 V
+     - 1.401 V
+   * - Store back from 1.0 V
+     - 1.563 V (ss_cold)
+     - 1.467 V (ss_cold)
+     - 1.419 V (ss_cold)
+     - 1.401 V
+
+With CF at 0.25 pF the fed store still took vreg to 1.478 to 1.488 V with
+1 uA. Two other changes were tried on the 0.52 pF version against the store
+back from 1.0 V at ss_cold, and neither helped: a copy of M10 feeding the
+OTA's tail, so that the tail grows while Cc carries vreg's rise (1.466 V
+at best), and CX halved to 0.5 pF (1.467 V, and 1.454 V from 0 V). At the eight
+crossings of records/records.toml the built version read at most 1.426 V
+for the store back from 1.0 V (ss, 1.6 V, 0 C, passives low; 1.449 V with
+CF at 0.52 pF) and at most 1.401 V from 0 and 0.65 V.
 
 Resistors
 ---------
@@ -1670,6 +1760,17 @@ Pass device free while the bias starts
    to about 1.85 V and drained only through the divider. A hold-off on the
    cell's ibias input now pulls the OTA's mirror down while the bias is off,
    so that the mirror holds the pass gate at vrec.
+
+vreg past its window on the way up
+   The wake record at ff_hot ran vreg to 1.5674 V with 1 uA before it
+   settled, and the startup deck's ramps of 10 and 30 us to 1.5813 V, over
+   the 1.45 V limit (rows startup_vreg_peak and wake_vreg_peak, commit
+   e64a95c). While the store charged at about 0.1 V/us the divider's tap
+   lagged half of vreg by about 58 mV through its own 0.37 pF, so the
+   saturated OTA let go of the pass gate only with vreg near 1.53 V. A
+   0.8 pF capacitor across the divider's upper string now lets the tap lead
+   vreg, and the OTA's mirror is lvt, so that it still works with the store
+   near 1.0 V at ss_cold (LDO, Rise into the window).
 
 Whole-circuit runs killed
    Two of the six frontend runs ended with signal 9 while all six ran at once,

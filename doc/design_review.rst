@@ -360,3 +360,9 @@ outside CI through records/records.toml or a make target.
        modulator, envdet and limiter drawings were moved clear of the
        devices and inside the sheet.
      - mod_supply (records/records.toml), `make quiescent`; gamma and rect.
+   * - T8
+     - A store charged at -8 dBm ran vreg to 1.567 V at ff_hot, because
+       the divider's tap lagged vreg by about 1.1 us.
+     - serious
+     - 0.8 pF across the divider's upper string, lvt mirror.
+     - startup_vreg_peak rows, wake_vreg_peak record.

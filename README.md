@@ -118,7 +118,7 @@ notes, Limiter and Crossings).
 | rectifier | rfp rfn vrec vss | Three cross-coupled differential CMOS stages (nfet_01v8_lvt, pfet_01v8_lvt), MIM coupling; drawn in Magic and simulated from its extraction |
 | limiter | vrec vref vss | 0.405 of vrec against vref in an nfet pair with a 2.2 Mohm load, driving a 100 um by 0.3 um NMOS shunt through a 1:100 diode mirror; self-biased from vrec |
 | bias | vrec vss ibias_ldo ibias_comp | Subthreshold beta multiplier with a capacitive kick and a static start path that cuts itself off |
-| ldo | vrec vref ibias vreg vss | NMOS-input OTA with lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, held off while the bias is off, 2:1 poly divider |
+| ldo | vrec vref ibias vreg vss | NMOS-input OTA with an lvt mirror and lvt cascodes, PMOS pass device, one compensation capacitor into the cascode's source, pass gate tied to vrec by 1 pF and 1 Mohm, held off while the bias is off, 2:1 poly divider with 0.8 pF across its upper string |
 | envdet | rfp rfn venv vdref vss | Small rectifier into two matched diodes: venv a share of one diode's output, vdref a share of a 15 pF hold node charged through the other and discharged in about 90 us |
 | comp | inp inn ibias rx vreg vss | PMOS-input subthreshold comparator with a lightly degenerated cross-coupled load for hysteresis, deciding from 0.02 to 0.5 V of common mode; output stage against its own current sources, so it draws alike in both states |
 | modulator | rfp rfn tx vrec vss | Four cap_var_lvt accumulation varactors in series across the port between two MIMs, gates at vrec/2, wells switched between vrec and 0 from tx by an inverter on vrec |
@@ -240,7 +240,7 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make test` | measurement tests | |
 | `make signoff` | every check of signoff/revtag.toml | README results |
 | `make crossings` | each block's shortest bench at the eight crossings of records/records.toml (about 45 min on 5 cores with J=5) | doc/crossings.rst |
-| `make wake` | the whole front end from an empty store at -8 dBm, 1 uA on vreg, at each corner (about an hour a corner alone, 97 to 99 minutes beside other record runs; one thread each, J=3 runs them side by side) | doc/design_notes.rst |
+| `make wake` | the whole front end from an empty store at -8 dBm, 1 and 5 uA on vreg, at each corner (about an hour a corner alone, 97 to 99 minutes beside other record runs; one thread each, J=3 runs them side by side) | doc/design_notes.rst |
 | `make model` | the model bench at tt, ss_cold and ff_hot | doc/design_notes.rst |
 | `make model_params` | the model bench at tt, written to model/revtag_tt.params | model/revtag_tt.params |
 | `make model_records` | on the model at tt: a power sweep from -14 to 0 dBm through the reader frame, the long command frame and the wake | doc/design_notes.rst |
@@ -284,7 +284,7 @@ bias and the regulator from bench/seed.inc.
 | limiter_loop | limiter with the store, closed-loop response from vref to the divider tap | pm_deg, gm_db |
 | ldo_dc | bias and ldo, load 0.5 to 5 uA, 20 mismatch samples | vout_min, vout_max |
 | ldo_loop | bias and ldo, closed-loop response from vref to the divider tap | pm_deg, gm_db |
-| startup | revtag, vrec ramped from zero, or restarted from a store at 0.65 V fed 15 uA | t_ready_us |
+| startup | revtag, vrec ramped from zero, or restarted from a store at 0.65 V fed 15 uA | t_ready_us, vreg_peak |
 | iq | revtag, vrec held at vhold, no carrier, vreg free, both latch states | iq_ua, iq_rx_low_ua |
 | hyst | comp biased from the bias cell on a slow triangle, 40 mismatch samples at ss_cold and at ff_hot, at 0.26 and 0.05 V of common mode | hyst_mv, offset_mv, delay_us |
 | delimiter | envdet, comp and bias through the antenna with the rectifier and modulator on the port, store held, from settled CW levels through a 12.5 us delimiter and the carrier's return (0 dBm, 80% depth in its rows) | errors, margin_mv |
@@ -292,4 +292,4 @@ bias and the regulator from bench/seed.inc.
 | clamp_rail (records) | clamp with its cold window 70 us long | vrec_max, t_cold_rail_us, vreg_cold_in_window |
 | late_ref (records) | revtag from an empty store, vref ramped in after vrec passes 1 V | vrec_peak, t_ready_us |
 | demod (records) | envdet, comp and bias through the antenna across a delimiter and data-0 symbols | rx_errors, delim_margin_mv |
-| wake (records) | revtag from an empty store at -8 dBm | t_wake_us |
+| wake (records) | revtag from an empty store at -8 dBm | t_wake_us, vreg_peak |
