@@ -302,11 +302,11 @@ Reference
 ---------
 
 Every row holds for vref from 0.686 to 0.700 V. At 0.686 V the regulator's
-lowest mismatch sample reads 1.3665 V. At 0.714 V, 2% above 0.70 V, its
-highest reads 1.4442 V and the knee's worst sample 1.932 V, but the clamp at
-ff_hot reads 1.9690 V, over its 1.95 V row (1.9435 V at 0.700 V; design
+lowest mismatch sample reads 1.3576 V. At 0.714 V, 2% above 0.70 V, its
+highest reads 1.4401 V and the knee's worst sample 1.932 V, but the clamp at
+ff_hot reads 1.9698 V, over its 1.95 V row (1.9441 V at 0.700 V; design
 notes, Limiter). Read linearly, the clamp holds up to a vref of about
-0.7035 V, so the reference may be at most 0.5% high. The knee moves 2.14 V,
+0.703 V, so the reference may be at most 0.4% high. The knee moves 2.14 V,
 the clamp's peak about 1.8 V and the regulated rail about 2 V per volt of
 vref.
 

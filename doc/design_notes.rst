@@ -119,26 +119,28 @@ have sharpened the knee instead, but it took the loop's margin down to 28 to
      - 1.904 to 1.932 V
    * - clamp at ff_hot
      - not run
-     - 1.9443 V (cold window, at 1.79 us); 1.9690 V at 1.05 us with the
-       regulator's hold-off
-   * - ldo_dc over 20 samples at each corner (R1 1925 um)
-     - lowest 1.3699 V; 1.3665 V with the hold-off
-     - highest 1.4484 V; 1.4442 V with the hold-off
+     - 1.9443 V (cold window, at 1.79 us); 1.9698 V at 1.04 us with the
+       present regulator
+   * - ldo_dc over 20 samples at each corner
+     - lowest 1.3576 V with the present regulator
+     - highest 1.4401 V with the present regulator
 
 The floor row (at least 1.65 V) holds down to a vref of about 0.59 V. The
 knee at 0.714 V and the clamp at ff_hot were run on R1 1912 um; ldo_dc does
 not depend on R1. Every row therefore held for vref from 0.686 to 0.714 V
 until the regulator's hold-off (LDO). With it vreg no longer takes part of
-the store's charge in the clamp's cold window, and the clamp at ff_hot read
-1.9435 V at 0.700 V (`signoff sim signoff/revtag.toml clamp --corner
-tt,ss_cold,ff_hot`) and 1.9690 V at 0.714 V (the same with `--corner ff_hot
+the store's charge in the clamp's cold window. On the present regulator
+(divider capacitor and lvt mirror) the clamp at ff_hot read 1.9441 V at
+0.700 V (`signoff sim signoff/revtag.toml clamp --corner
+tt,ss_cold,ff_hot`) and 1.9698 V at 0.714 V (the same with `--corner ff_hot
 --at vref_v=0.714`), both run on 2026-12-25, the second over the clamp
-row's 1.95 V. ldo_dc with 20 samples
-at each corner read 1.3665 V at lowest (0.686 V) and 1.4442 V at highest
-(0.714 V). Every row now holds for vref from 0.686 to 0.700 V, the ends
-that were run; read linearly, the clamp at ff_hot (1.8 V per volt of vref)
-reaches 1.95 V near 0.7035 V. The clamp at 0.714 V was not run again at tt
-and ss_cold.
+row's 1.95 V. ldo_dc with 20 samples at each corner read 1.3576 V at
+lowest (0.686 V) and 1.4401 V at highest (0.714 V) (`signoff sim
+signoff/revtag.toml ldo_dc --at vref_v=0.686,0.714`, the ldo_dc part of
+`make vref_records`). Every row now holds for vref from 0.686 to 0.700 V,
+the ends that were run; read linearly, the clamp at ff_hot (1.8 V per volt
+of vref) reaches 1.95 V near 0.703 V. The clamp at 0.714 V was not run
+again at tt and ss_cold.
 
 limiter_loop read 49.6 to 68.3 degrees at 100 and 300 uA over the three
 corners with R1 1912 um.
@@ -1299,9 +1301,18 @@ restart's 69.3 us. clamp, run again the same way, read 1.9239 to
 3 mV under its 1.95 V row (the run before the repair read 1.902 to
 1.918 V at the crossings; the hold-off raised the clamp's cold peak by 23 to
 34 mV at the three corners). stress was run again too (above). onset, which
-also holds the whole front end, was not run again at the crossings.
-doc/crossings.rst still holds the tables of the run before the repair for
-every bench.
+also holds the whole front end, was not run again at the crossings then.
+
+With the divider capacitor and the lvt mirror (LDO, Rise into the window)
+ldo_dc, ldo_loop, startup, clamp and onset were run again at the eight
+crossings (`signoff sim records/records.toml BENCH -j 2 --corner ...
+--samples 0`, 2026-12-25). The LDO held 1.3994 to 1.4026 V with at least
+94.8 degrees (ff_low_supply, 0.5 uA). startup's worst crossing was 45.5 us
+(ss_high_supply) and the restart's 77.4 us, and vreg's highest on the way
+up was 1.4026 V over every ramp, load and the restart. clamp read 1.9244 to
+1.9474 V, highest at ff_cold, 2.6 mV under its row, and onset kept vreg
+within 1.3999 to 1.4054 V. doc/crossings.rst still holds the tables of the
+run before the first repair for every bench.
 
 Schematics
 ----------
