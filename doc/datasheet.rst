@@ -79,7 +79,8 @@ Operating conditions
    * - Load on vreg
      - 0.5 to 5 uA average, 2 pC per edge of a 2.56 MHz clock
    * - vref
-     - 0.686 to 0.714 V (0.70 V nominal) through 1 Mohm
+     - 0.686 to 0.703 V (0.70 V nominal) through 1 Mohm. Above about
+       0.703 V the clamp misses its row at ff_hot (see Reference).
    * - Reader modulation
      - PIE at Tari 6.25 us, 3.1 us pulses, 12.5 us delimiter, 80 to 100%
        depth (90% in the whole-circuit rows, 80% at 0 dBm in the delimiter
@@ -298,6 +299,10 @@ those transistors.
      - ff_hot depth=0.8 pav_dbm=0
      - schematic
 
+The hysteresis rows are read with a 4.4 mV/us input ramp, so each figure
+includes the comparator's decision delay at both trip points, and the
+static hysteresis is lower.
+
 Reference
 ---------
 
@@ -436,9 +441,10 @@ Noise
 The regulated rail's noise is an estimate from .noise at the operating
 point of the ldo_loop bench (bias cell and regulator at tt, the bench's
 1 Mohm reference resistor included), not a noise simulation of the clocked
-circuit, which ngspice cannot make.
+circuit, which ngspice cannot make. The load is the bench's alone, and the
+comparator's own draw from vreg is not in it.
 
-.. list-table:: vreg output noise, ldo_loop at tt (`signoff sim signoff/revtag.toml ldo_loop --corner tt`)
+.. list-table:: vreg output noise, ldo_loop at tt (`signoff sim signoff/revtag.toml ldo_loop --corner tt`, 2026-12-25, on the regulator of be2735d)
    :header-rows: 1
 
    * - Load
@@ -446,17 +452,17 @@ circuit, which ngspice cannot make.
      - Density at 100 kHz
      - Integrated, 10 Hz to 10 MHz
    * - 0.5 uA
-     - 748 nV/rtHz
-     - 226 nV/rtHz
-     - 145 uV rms
+     - 686 nV/rtHz
+     - 211 nV/rtHz
+     - 128 uV rms
    * - 1.5 uA
-     - 748 nV/rtHz
-     - 366 nV/rtHz
-     - 165 uV rms
+     - 686 nV/rtHz
+     - 229 nV/rtHz
+     - 145 uV rms
    * - 5 uA
-     - 747 nV/rtHz
-     - 293 nV/rtHz
-     - 214 uV rms
+     - 685 nV/rtHz
+     - 201 nV/rtHz
+     - 197 uV rms
 
 The reference resistor alone gives 129 nV/rtHz at the OTA's input, or about
 257 nV/rtHz at vreg through the divider's gain of 2.

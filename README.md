@@ -77,6 +77,10 @@ notes, Limiter and Crossings).
 | rx edges missed or added across a 12.5 us delimiter of 80% depth at 0 dBm, from CW | at most 0 | 0 | count | tt depth=0.8 pav_dbm=0 | 0 | 0 | met on the schematic |
 | vdref above venv at the end of a 12.5 us delimiter of 80% depth at 0 dBm, at least three offset sigmas of the comparator | at least 10.5 | 64.302 | mV | ff_hot depth=0.8 pav_dbm=0 | 64.302 | 112.33 | met on the schematic |
 
+The hysteresis rows are read with a 4.4 mV/us input ramp, so each figure
+includes the comparator's decision delay at both trip points, and the
+static hysteresis is lower.
+
 - The whole front end, with its logic co-simulated, recovers the delimiter
   and both data-0 symbols and returns the FM0 reply correctly at tt,
   ss_cold and ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs).
