@@ -96,9 +96,8 @@ low), and eight crossings between them are recorded in doc/crossings.rst.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 5997de7
-(signoff's own table, SIGNOFF PASS; the run of e693b6d, the same design,
-printed the same table). "Schematic" means the leaf cells'
+Every figure below comes from the clean-clone CI run of commit be2735d
+(signoff's own table, SIGNOFF PASS). "Schematic" means the leaf cells'
 schematic netlists with estimated wire loads, with the rectifier core from
 its extracted layout wherever the bench holds it. "Extracted" marks the
 rectifier rows, whose bench holds the extracted core with envdet and the
@@ -125,42 +124,42 @@ those transistors.
      - extracted, stretch row
    * - Regulated output, lowest over loads of 0.5 to 5 uA
      - at least 1.35 V
-     - 1.4014 V
+     - 1.4002 V
      - ss_cold
      - schematic
    * - Regulated output, highest over loads of 0.5 to 5 uA
      - at most 1.45 V
-     - 1.4055 V
+     - 1.4021 V
      - ff_hot
      - schematic
    * - Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
      - at least 1.35 V
-     - 1.3945 V
-     - ss_cold sample 3
+     - 1.3856 V
+     - ss_cold sample 16
      - schematic
    * - Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner
      - at most 1.45 V
-     - 1.4143 V
-     - ff_hot sample 20
+     - 1.4111 V
+     - ff_hot sample 7
      - schematic
    * - LDO loop phase margin over the load range
      - at least 45 deg
-     - 73.273 deg
+     - 94.391 deg
      - ff_hot iload=0.5u
      - schematic
    * - Regulated output through a 3.1 us reader pulse at -8 dBm, lowest
      - at least 1.35 V
-     - 1.3904 V
-     - tt iload=5u
+     - 1.3869 V
+     - ff_hot iload=5u
      - schematic
    * - Regulated output through a 3.1 us reader pulse at -8 dBm, highest
      - at most 1.45 V
-     - 1.4217 V
+     - 1.4161 V
      - ff_hot iload=5u
      - schematic
    * - Rectified node at 0 dBm available with the logic unloaded
      - at most 1.95 V
-     - 1.9435 V
+     - 1.9441 V
      - ff_hot
      - schematic
    * - Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner
@@ -170,12 +169,12 @@ those transistors.
      - schematic
    * - Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V
      - at most 100 us
-     - 42.95 us
+     - 48.708 us
      - ss_cold tramp=1u
      - schematic
    * - Front-end quiescent current, logic unloaded, no data
      - at most 2 uA
-     - 1.8967 uA
+     - 1.8965 uA
      - tt
      - schematic
    * - Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples
@@ -185,7 +184,7 @@ those transistors.
      - schematic
    * - Reflection coefficient difference between data states at -8 dBm, abs(G1 - G2)
      - at least 0.2
-     - 0.33705
+     - 0.33703
      - ss_cold
      - schematic
    * - Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical
@@ -200,7 +199,7 @@ those transistors.
      - schematic
    * - Rectified output of the model against the transistors at -8 dBm, into 10 uA
      - at most 60 mV
-     - 1.634 mV
+     - 1.628 mV
      - ff_hot
      - model against schematic
    * - Self-checking logic bench around the model, failed checks
@@ -237,7 +236,7 @@ those transistors.
      - at most 0 count
      - 0 count
      - tt
-     - routed logic (OpenROAD)
+     - schematic
    * - Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner
      - at least 1.65 V
      - 1.874 V
@@ -250,12 +249,12 @@ those transistors.
      - schematic
    * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest
      - at least 1.35 V
-     - 1.4015 V
+     - 1.4006 V
      - ss_cold
      - schematic
    * - Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest
      - at most 1.45 V
-     - 1.4086 V
+     - 1.4047 V
      - ff_hot
      - schematic
    * - Rectified node through the reader frame at -8 dBm, highest
@@ -265,8 +264,23 @@ those transistors.
      - schematic
    * - Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V
      - at most 200 us
-     - 69.265 us
+     - 77.442 us
      - ss_cold restart=1 tramp=1u
+     - schematic
+   * - Regulated output from a vrec ramp of 10 and 30 us, highest, at the ends of the load range
+     - at most 1.45 V
+     - 1.4017 V
+     - ff_hot iload=0.5u tramp=10u
+     - schematic
+   * - Regulated output from a vrec ramp of 1 and 100 us, 1 uA load, highest
+     - at most 1.45 V
+     - 1.4016 V
+     - ff_hot tramp=1u
+     - schematic
+   * - Regulated output through a restart from a store left at 0.65 V, highest
+     - at most 1.45 V
+     - 1.4015 V
+     - ff_hot restart=1 tramp=1u
      - schematic
    * - Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states
      - at most 1.95 V
@@ -285,7 +299,7 @@ those transistors.
      - schematic
    * - Front-end quiescent current with rx low, logic unloaded, no data
      - at most 2 uA
-     - 1.8968 uA
+     - 1.8966 uA
      - tt
      - schematic
    * - rx edges missed or added across a 12.5 us delimiter of 80% depth at 0 dBm, from CW
@@ -319,13 +333,14 @@ With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg
 stays at zero, so the tag waits there until the reference arrives. The
 reference must therefore run from vrec and start while vrec is below about
 1.4 V. The late_ref record (`make late_ref`, run on 2026-12-25 on the
-design of this commit) ramps vref from 0 to 0.70 V over 20 us through
+regulator of be2735d) ramps vref from 0 to 0.70 V over 20 us through
 1 Mohm once vrec passes 1 V, from an empty store with 1 uA on vreg. vrec
-rose to its clamp with no overshoot (peak 1.852 to 1.875 V) and vreg was
-regulated, counted from the carrier's start, at:
+rose to its clamp with no overshoot (peak 1.851 to 1.874 V), vreg rose to
+its set point without passing it, and it was regulated, counted from the
+carrier's start, at:
 
-- 0 dBm: 58.8 us (tt), 72.9 us (ss_cold), 43.0 us (ff_hot);
-- -8 dBm: 50.0 us (tt), 63.0 us (ss_cold), 44.4 us (ff_hot).
+- 0 dBm: 63.5 us (tt), 78.0 us (ss_cold), 48.7 us (ff_hot);
+- -8 dBm: 65.3 us (tt), 68.9 us (ss_cold), 52.8 us (ff_hot).
 
 With a reference that behaves so, the tag is ready within 100 us at every
 corner and both powers. The reference must reach 0.70 V within about 20 us
@@ -409,7 +424,7 @@ Reader frame
 .. image:: frame.png
 
 The whole front end with its logic at tt and -8 dBm with 5 uA on vreg
-(bench frontend, in the clean-clone CI run of commit e693b6d): the
+(bench frontend, in the clean-clone CI run of commit be2735d): the
 delimiter, two data-0 symbols and the logic's FM0 reply (1, 0). The logic
 recovered the delimiter and both data-0 symbols. vreg carries the 2.56 MHz
 clock's 2 pC steps, and vrec droops through each reader pulse and recovers
@@ -421,12 +436,14 @@ Wake from an empty store
 .. image:: wake.png
 
 The model from an empty store at tt and -8 dBm with 1 uA on vreg
-(`make model_records`, 2026-12-25, the design of this commit). The dashed
-line marks where vreg entered its window and stayed there on transistors,
-45.8 us, in the whole front end's own run (`make wake`, bench wake at tt,
-same design and day; 56.4 us at ss_cold and 35.3 us at ff_hot). The model
-is 25% faster there, 34.5 us, because its regulator is a first-order lag
-that does not slew.
+(`make model_records`, 2026-12-25, on the regulator of be2735d). The
+dashed line marks where vreg entered its window and stayed there on
+transistors, 46.7 us, in the whole front end's own run (`make wake`, bench
+wake at tt, same regulator and day; 58.3 us at ss_cold and 36.2 us at
+ff_hot, and 48.7, 61.2 and 37.5 us with 5 uA). On transistors vreg rose to
+its set point without passing it, at most 1.4015 V in the six runs. The
+model is 34% faster there, 30.9 us, because its regulator is a first-order
+lag that neither slews nor creeps into its window.
 
 Rectifier core
 ~~~~~~~~~~~~~~

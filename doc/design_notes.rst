@@ -154,13 +154,13 @@ in the cold window, and both rose at about 0.25 V/us until the pass device
 let go; vrec then peaked at 1.897 V (ss_cold), 1.9049 V (tt) and 1.9144 V
 (ff_hot), and vreg followed the store to 1.835 to 1.858 V and drained
 slowly. With the hold-off vreg stays at zero until the bias runs, and the
-shunt meets the carrier alone: vrec peaked at 1.9381 V at 1.06 us (tt),
-1.9296 V at 1.15 us (ss_cold) and 1.9435 V at 0.96 us (ff_hot), 57 to
+shunt meets the carrier alone: vrec peaked at 1.9383 V at 1.06 us (tt),
+1.9293 V at 1.15 us (ss_cold) and 1.9441 V at 0.96 us (ff_hot), 59 to
 70 mV over the 1.870 to 1.874 V where it ended the window, and vreg was
-rising through 0.70 to 1.01 V at its end. The biased window peaked at 1.884
-to 1.886 V with vreg at 1.404 to 1.408 V (`signoff sim signoff/revtag.toml
-clamp --corner tt,ss_cold,ff_hot`, 2026-12-25, on the design of this
-commit). The clamp row keeps 6.5 mV at ff_hot.
+rising through 0.69 to 0.98 V at its end. The biased window peaked at 1.884
+to 1.887 V with vreg at 1.402 to 1.403 V (the clean-clone CI run of
+be2735d, 2026-12-25). The clamp row keeps 5.9 mV at ff_hot; before the
+divider capacitor and the lvt mirror it kept 6.5 mV.
 
 `make clamp_rail` runs the same deck with the cold window at 70 us (the
 clamp_rail record, records/records.toml). Its first record, on 09f497d
@@ -168,8 +168,12 @@ clamp_rail record, records/records.toml). Its first record, on 09f497d
 vreg followed the store to about 1.85 V and drained into its window only at
 ff_hot (56.8 us); at tt it ended at 1.4879 V and at ss_cold at 1.5645 V
 (doc/attempts/clamp_regulator_window-1.rst). With the regulator's hold-off
-and its faster start (LDO) the record was made again on 2026-12-25 on the
-design of this commit, 74 to 82 minutes a run on a loaded machine:
+and its faster start (LDO) the record was made again on 2026-12-25, and
+once more on the regulator of be2735d (divider capacitor and lvt mirror),
+143 to 148 minutes a run beside up to 15 other record runs and a CI run
+on 8 cores. The
+table is the latter; the earlier times to the window were 32.5 (tt), 45.3
+(ss_cold) and 22.6 us (ff_hot), with the same peaks within 0.6 mV:
 
 .. list-table:: clamp_rail, cold window of 70 us at 0 dBm (`make clamp_rail J=3`)
    :header-rows: 1
@@ -180,34 +184,37 @@ design of this commit, 74 to 82 minutes a run on a loaded machine:
      - vreg within 1.35 to 1.45 V from
      - vreg at 70 us
    * - tt
-     - 1.9381 V at 1.06 us
-     - 1.8731 V, 0.0004 mV
-     - 32.5 us
-     - 1.4023 V
+     - 1.9383 V at 1.06 us
+     - 1.8731 V, -0.0007 mV
+     - 38.2 us
+     - 1.3989 V
    * - ss_cold
-     - 1.9296 V at 1.15 us
-     - 1.8712 V, -0.006 mV
-     - 45.3 us
-     - 1.3993 V
+     - 1.9293 V at 1.15 us
+     - 1.8712 V, -0.003 mV
+     - 51.4 us
+     - 1.3886 V
    * - ff_hot
-     - 1.9435 V at 0.96 us
-     - 1.8738 V, -0.002 mV
-     - 22.6 us
-     - 1.4055 V
+     - 1.9441 V at 0.96 us
+     - 1.8738 V, -0.001 mV
+     - 28.0 us
+     - 1.4017 V
 
 Both of the record's rows are met at every corner, and the clamp has settled
-(doc/attempts/clamp_regulator_window-2.rst).
+(doc/attempts/clamp_regulator_window-2.rst for the first of the two). At
+ss_cold vreg is still rising into its set point at 70 us.
 
 With vref absent the limiter alone holds vrec at 1.39 to 1.63 V and vreg at
 zero, so the reference must run from vrec and start while vrec is below about
 1.4 V. late_ref starts an empty store and ramps vref from 0 to 0.70 V over
 20 us through the same 1 Mohm once vrec passes 1 V, with the logic's 1 uA
 on vreg, and runs for 130 us (the late_ref record, `make late_ref J=6`, run
-on 2026-12-25 on the design of this commit, beside 3 to 6 other record runs
-on 8 cores: 120 minutes a run at 0 dBm and 90 at -8 dBm). The time to a
-regulated vreg is counted from the carrier's start to the last time vreg
-was outside 1.35 to 1.45 V. The first record, on 09f497d (2026-12-24),
-is in doc/attempts/late_ref-1.rst.
+on 2026-12-25 on the regulator of be2735d, beside 8 to 15 other record runs
+and a CI run on 8 cores: 175 to 179 minutes a run at 0 dBm and 154 to 156
+at -8 dBm). The time to a regulated vreg is counted from the carrier's start
+to the last time vreg was outside 1.35 to 1.45 V. The first record, on
+09f497d (2026-12-24), is in doc/attempts/late_ref-1.rst, and the column
+before the present regulator is the record of 2026-12-25 with the 150 nA
+tail and the hold-off, before the divider capacitor and the lvt mirror.
 
 .. list-table:: late_ref, start-up from an empty store with the reference ramped in
    :header-rows: 1
@@ -216,48 +223,57 @@ is in doc/attempts/late_ref-1.rst.
      - vrec passes 1 V
      - vrec's peak
      - vreg regulated from
+     - Before the present regulator
      - On 09f497d
    * - tt, 0 dBm
      - 2.93 us
-     - 1.8737 V
+     - 1.8732 V
+     - 63.5 us
      - 58.8 us
      - 90.4 us
    * - ss_cold, 0 dBm
      - 3.36 us
-     - 1.8716 V
+     - 1.8713 V
+     - 78.0 us
      - 72.9 us
      - 115.4 us
    * - ff_hot, 0 dBm
      - 2.57 us
-     - 1.8752 V
+     - 1.8740 V
+     - 48.7 us
      - 43.0 us
      - 63.7 us
    * - tt, -8 dBm
      - 10.41 us
      - 1.8544 V
+     - 65.3 us
      - 50.0 us
      - 54.1 us
    * - ss_cold, -8 dBm
      - 12.54 us
-     - 1.8549 V
+     - 1.8548 V
+     - 68.9 us
      - 63.0 us
      - 66.9 us
    * - ff_hot, -8 dBm
      - 8.75 us
-     - 1.8515 V
+     - 1.8513 V
+     - 52.8 us
      - 44.4 us
      - 60.8 us
 
 vrec waited at 1.4 to 1.6 V while vref rose and then reached its clamp with
-no overshoot: its peak is the level where it settles. Every run is now
+no overshoot: its peak is the level where it settles. Every run is
 regulated within the start-up limit of 100 us, the latest at ss_cold and
-0 dBm with 27 us to spare. On 09f497d vreg rose there at 13 to 15 mV/us,
+0 dBm with 22 us to spare. On 09f497d vreg rose there at 13 to 15 mV/us,
 the OTA's 100 nA tail over 10 pF of Cc (LDO, Start-up slew and the
 hold-off); the 150 nA tail on 7.2 pF roughly doubled that rate. At -8 dBm
-the time is set mostly by vrec's own rise and the reference's ramp, so it
-moved less. vreg still passes 1.30 V, stalls or falls back by up to 25 mV
-as the loop leaves its slew, and then enters its window (read from the
-runs' late_ref.txt).
+the time is set mostly by vrec's own rise and the reference's ramp. The
+divider capacitor added 5 to 15 us: vreg now leaves its slew early, near
+1.19 V at tt and -8 dBm, and creeps up to its window over about 20 us as
+the divider's lead decays. Its highest level in every run is its settled
+one, 1.3995 to 1.4016 V, and no run passes 1.45 V (read from the runs'
+late_ref.txt).
 
 Rectifier and antenna match
 ---------------------------
@@ -1196,6 +1212,13 @@ error. vreg stayed within 1.3915 to 1.4225 V; the store started the frame at
 with the first envdet. Each of the six runs took 12.4 to 13.4 minutes of
 wall time on one thread.
 
+In the clean-clone CI run of commit be2735d (2026-12-25), with the
+regulator's divider capacitor and lvt mirror, all six frontend runs again
+counted no error. vreg stayed within 1.3869 to 1.4161 V (1.3915 to
+1.4225 V before), the store drooped 33.5 to 74.9 mV per pulse and drifted
+0.58 to 2.41 mV between the data-0 symbols, and vdref sat 119.3 to
+139.6 mV above venv at the end of the delimiter.
+
 Long command frame
 ------------------
 
@@ -1214,42 +1237,64 @@ design.
 Wake from an empty store
 ------------------------
 
-`make wake J=3` (bench wake in records/records.toml) runs the whole front end
-from an empty store (every node at zero) at -8 dBm, with 1.4 Mohm on vreg
-for the logic's 1 uA, for 150 us at a 50 ps step, and reads the last time at
-which vreg was outside 1.35 to 1.45 V. It ran on 2026-12-25 on the design of
-the commit that records it (the regulator with its hold-off and 150 nA
-tail), one ngspice thread a corner, beside 6 to 9 other record runs on
-8 cores:
+`make wake J=6` (bench wake in records/records.toml) runs the whole front end
+from an empty store (every node at zero) at -8 dBm, with the logic's load on
+vreg as a resistance that draws 1 or 5 uA at 1.4 V, for 150 us at a 50 ps
+step. It reads the last time at which vreg was outside 1.35 to 1.45 V and
+vreg's highest level over the run. It ran on 2026-12-25 on the regulator of
+be2735d (divider capacitor and lvt mirror), one ngspice thread a run,
+beside up to 9 other record runs on 8 cores, 73 to 76 minutes a run. A
+first attempt of the same runs was stopped at the bench's former cap of
+120 minutes while 15 other runs and a CI run shared the machine, and the
+cap is now 240 minutes:
 
-.. list-table:: wake, `signoff sim records/records.toml wake -j 3 --corner tt,ss_cold,ff_hot`
+.. list-table:: wake, `signoff sim records/records.toml wake -j 6 --corner tt,ss_cold,ff_hot`
    :header-rows: 1
 
-   * - Corner
+   * - Corner, load
      - vreg within 1.35 to 1.45 V from
+     - vreg's highest
      - vreg at 150 us
      - vrec at 150 us
-     - Wall time of the run
-   * - tt
-     - 45.8 us
-     - 1.4023 V
+   * - tt, 1 uA
+     - 46.7 us
+     - 1.4012 V
+     - 1.4012 V
      - 1.8544 V
-     - 98 min
-   * - ss_cold
-     - 56.4 us
-     - 1.4015 V
+   * - tt, 5 uA
+     - 48.7 us
+     - 1.4009 V
+     - 1.4009 V
+     - 1.8533 V
+   * - ss_cold, 1 uA
+     - 58.3 us
+     - 1.4005 V
+     - 1.4005 V
      - 1.8548 V
-     - 99 min
-   * - ff_hot
-     - 35.3 us
-     - 1.4053 V
+   * - ss_cold, 5 uA
+     - 61.2 us
+     - 1.4003 V
+     - 1.4003 V
+     - 1.8537 V
+   * - ff_hot, 1 uA
+     - 36.2 us
+     - 1.4015 V
+     - 1.4016 V
      - 1.8513 V
-     - 97 min
+   * - ff_hot, 5 uA
+     - 37.5 us
+     - 1.4010 V
+     - 1.4010 V
+     - 1.8499 V
 
-The tag wakes at every corner, and the store then sits on the limiter's
-clamp. The record before the regulator's repair (commit 2cf1b52, with an
-earlier envdet, comparator and limiter divider) read 48.4, 59.8 and
-36.9 us.
+The tag wakes at every corner and load, vreg rises into its window without
+passing its set point, and the store then sits on the limiter's clamp. On
+the regulator before the divider capacitor and the lvt mirror the wake at
+1 uA read 45.8 us (tt), 56.4 us (ss_cold) and 35.3 us (ff_hot), and vreg
+peaked at 1.5674 V at ff_hot (the same deck, `--corner ff_hot --at
+iload=1u`, on e64a95c), over the 1.45 V limit. The record before the
+regulator's first repair (commit 2cf1b52, with an earlier envdet,
+comparator and limiter divider) read 48.4, 59.8 and 36.9 us.
 
 Crossings
 ---------
@@ -1437,14 +1482,17 @@ rect's 15 ps step between 1.4 and 3.0 V at tt.
 `make model_records` runs the model at tt: a power sweep from -14 to 0 dBm
 through the frontend's frame with 5 uA, the long command frame (delimiter
 and 16 data-0 symbols) at 0.5 and 5 uA, and the wake from an empty store at
--8 dBm with 1 uA. Run on 2026-12-25 on the model/revtag_tt.params of the
-regulator's repair (made by `make model_params`), every frame decoded with
+-8 dBm with 1 uA. Run on 2026-12-25 on the model/revtag_tt.params of
+be2735d's regulator (made by `make model_params`), every frame decoded with
 no errors, vrec stayed between 1.609 V (-14 dBm) and 1.883 V (0 dBm) over
 the sweep, and the long frame's store fell to 1.666 V at 5 uA. The wake
-took 34.5 us on the model against 45.8 us on transistors (make wake, tt, on
-the same design), 25% fast: the model's regulator is a first-order lag
-(ldo_tau_s 7.8 us from ldo_loop's crossover), which does not slew. Before
-the repair the model took 56.5 us against 48.4 us on commit 2cf1b52. The
+took 30.9 us on the model against 46.7 us on transistors (make wake, tt,
+1 uA, on the same regulator), 34% fast: the model's regulator is a
+first-order lag (ldo_tau_s 6.6 us from ldo_loop's crossover), which
+neither slews nor creeps into its window as the transistors do. On the
+regulator before the divider capacitor the model took 34.5 us against
+45.8 us, and before the first repair 56.5 us against 48.4 us on commit
+2cf1b52. The
 model's corner wakes (70.0 us at ss_cold and 45.2 us at ff_hot on commit
 aac3fe5's parameters) were not made again. The model's venv law comes from one 90% pulse at -8 dBm; its
 vdref is the present envdet's held share of venv (0.755 of venv at tt,

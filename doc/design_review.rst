@@ -296,10 +296,11 @@ outside CI through records/records.toml or a make target.
        found vreg following the store to about 1.85 V, because nothing held
        the PMOS pass device off while the bias started. The regulator now
        has a hold-off on its bias input and a 150 nA tail on 7.2 pF of Cc.
-       The record made again on 2026-12-25 put vrec's peak at 1.9296 to
-       1.9435 V, about 1 us after the carrier's start, with the clamp
-       settled, and vreg in its window from 22.6 to 45.3 us at every corner
-       (design notes, Limiter; doc/attempts/clamp_regulator_window-2.rst).
+       The record made again on 2026-12-25 on the present regulator put
+       vrec's peak at 1.9293 to 1.9441 V, about 1 us after the carrier's
+       start, with the clamp settled, and vreg in its window from 28.0 to
+       51.4 us at every corner (design notes, Limiter;
+       doc/attempts/clamp_regulator_window-2.rst).
      - clamp at every corner (locked row clamp); `make clamp_rail` runs
        the cold window for 70 us (project rows clamp_rail_vrec and
        clamp_rail_window, met).
@@ -320,7 +321,8 @@ outside CI through records/records.toml or a make target.
        150 nA tail on 7.2 pF the record made again on 2026-12-25 reached
        vrec's clamp with no overshoot and a regulated vreg by 43.0 to
        72.9 us at 0 dBm and 44.4 to 63.0 us at -8 dBm at every corner
-       (design notes, Limiter; doc/attempts/late_ref-2.rst).
+       (doc/attempts/late_ref-2.rst); on the present regulator by 48.7 to
+       78.0 us and 52.8 to 68.9 us (design notes, Limiter).
      - knee with 20 samples at each corner (locked row clamp_mismatch,
        project row knee_floor_mismatch); `make vref_records`; `make
        late_ref` (project rows late_ref_vrec and late_ref_ready, met).

@@ -18,7 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TARGET_V = 1.6
 LOAD = 10e-6
-TRANSISTOR_WAKE_US = 45.8    # make wake at tt, design notes (Wake from an empty store)
+TRANSISTOR_WAKE_US = 46.7    # make wake at tt, design notes (Wake from an empty store)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 

@@ -22,7 +22,7 @@ thesis, 2013), sections 3.2 to 3.5.
 ## Results
 
 The table is signoff's own (build/signoff/revtag/spec/table.md) from `.ci/run`
-on a clean clone of commit 5997de7 on 2026-12-25, which ended SIGNOFF PASS
+on a clean clone of commit be2735d on 2026-12-25, which ended SIGNOFF PASS
 for both revtag.toml and rectifier.toml, with every analog block as
 transistors. The rectifier core is simulated from its extracted layout
 (capacitance only) in every bench that holds it (rect, model, and every
@@ -32,31 +32,29 @@ the schematic'. The model row compares the model (model/revtag.sv) with
 those transistors; the logic rows come from Icarus and the routed logic.
 The rows after the routing row are the project's own, in
 signoff/revtag.toml. signoff/pending lists what is still open; it is
-empty: the last open rows, records made outside CI (the regulator's window
-after the clamp's cold start, the start-up with a late reference and a
-crossing of stress_max), were met when made again on 2026-12-25 (design
-notes, Limiter and Crossings).
+empty. The records made outside CI are in the design notes, among them the
+wake from an empty store, whose vreg_peak rows read at most 1.4015 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Rectified output into 10 uA at -8 dBm available, 915 MHz, extracted rectifier core | at least 1.6 | 3.1696 | V | ff_hot | 3.1696 | 3.7094 | met on the schematic |
 | Rectified output into 10 uA at -11 dBm available, extracted rectifier core | at least 1.6 | 2.4674 | V | ff_hot pav_dbm=-11 | 2.4674 | 2.8737 | met on the schematic (stretch) |
-| Regulated output, lowest over loads of 0.5 to 5 uA | at least 1.35 | 1.4014 | V | ss_cold | 1.4014 | 1.4049 | met on the schematic |
-| Regulated output, highest over loads of 0.5 to 5 uA | at most 1.45 | 1.4055 | V | ff_hot | 1.4015 | 1.4055 | met on the schematic |
-| Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3945 | V | ss_cold sample 3 | 1.3945 | 1.4136 | met on the schematic |
-| Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4143 | V | ff_hot sample 20 | 1.3946 | 1.4143 | met on the schematic |
-| LDO loop phase margin over the load range | at least 45 | 73.273 | deg | ff_hot iload=0.5u | 73.273 | 89.016 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3904 | V | tt iload=5u | 1.3904 | 1.4021 | met on the schematic |
-| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4217 | V | ff_hot iload=5u | 1.4041 | 1.4217 | met on the schematic |
-| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9435 | V | ff_hot | 1.9296 | 1.9435 | met on the schematic |
+| Regulated output, lowest over loads of 0.5 to 5 uA | at least 1.35 | 1.4002 | V | ss_cold | 1.4002 | 1.4013 | met on the schematic |
+| Regulated output, highest over loads of 0.5 to 5 uA | at most 1.45 | 1.4021 | V | ff_hot | 1.4006 | 1.4021 | met on the schematic |
+| Regulated output, lowest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at least 1.35 | 1.3856 | V | ss_cold sample 16 | 1.3856 | 1.41 | met on the schematic |
+| Regulated output, highest over loads of 0.5 to 5 uA, 20 fixed-seed mismatch samples at each corner | at most 1.45 | 1.4111 | V | ff_hot sample 7 | 1.3859 | 1.4111 | met on the schematic |
+| LDO loop phase margin over the load range | at least 45 | 94.391 | deg | ff_hot iload=0.5u | 94.391 | 109.95 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, lowest | at least 1.35 | 1.3869 | V | ff_hot iload=5u | 1.3869 | 1.3992 | met on the schematic |
+| Regulated output through a 3.1 us reader pulse at -8 dBm, highest | at most 1.45 | 1.4161 | V | ff_hot iload=5u | 1.4029 | 1.4161 | met on the schematic |
+| Rectified node at 0 dBm available with the logic unloaded | at most 1.95 | 1.9441 | V | ff_hot | 1.9293 | 1.9441 | met on the schematic |
 | Rectified node held by the limiter and its bias at 300 uA, the rectifier's current at 0 dBm, 20 fixed-seed mismatch samples at each corner | at most 1.95 | 1.9013 | V | ff_hot sample 6 | 1.874 | 1.9013 | met on the schematic |
-| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 42.95 | us | ss_cold tramp=1u | 0 | 42.95 | met on the schematic |
-| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.8967 | uA | tt | 1.8967 | 1.8967 | met on the schematic |
+| Bias and regulator start-up, from the end of the supply ramp to a regulated output within 1.35 to 1.45 V | at most 100 | 48.708 | us | ss_cold tramp=1u | 0 | 48.708 | met on the schematic |
+| Front-end quiescent current, logic unloaded, no data | at most 2 | 1.8965 | uA | tt | 1.8965 | 1.8965 | met on the schematic |
 | Untrimmed comparator hysteresis on a 1.35 V rail, 40 fixed-seed mismatch samples | at least 20, at most 80 | 39.266 | mV | ss_cold sample 26 | 39.266 | 54.801 | met on the schematic |
-| Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33705 |  | ss_cold | 0.33705 | 0.35148 | met on the schematic |
+| Reflection coefficient difference between data states at -8 dBm, \|G1 - G2\| | at least 0.2 | 0.33703 |  | ss_cold | 0.33703 | 0.35141 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm, typical | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
 | Reader symbols lost and backscatter symbols misread, whole front end at -8 dBm | at most 0 | 0 | count | tt iload=5u | 0 | 0 | met on the schematic |
-| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 | 1.634 | mV | ff_hot | 0.941 | 1.634 | met on the schematic |
+| Rectified output of the model against the transistors at -8 dBm, into 10 uA | at most 60 | 1.628 | mV | ff_hot | 0.941 | 1.628 | met on the schematic |
 | Self-checking logic bench around the model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Setup slack of the routed logic at the slow corner | at least 0 | 8.6684 | ns | tt | 8.6684 | 8.6684 | met |
@@ -66,14 +64,17 @@ notes, Limiter and Crossings).
 | Routing violations of the logic after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Rectified node held by the limiter at 300 uA, lowest over 20 fixed-seed mismatch samples at each corner | at least 1.65 | 1.874 | V | ss_cold sample 8 | 1.874 | 1.9013 | met on the schematic |
 | Limiter loop phase margin at 100 and 300 uA of shunt current | at least 45 | 49.599 | deg | ss_cold ishunt=300u | 49.599 | 68.256 | met on the schematic |
-| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4015 | V | ss_cold | 1.4015 | 1.4055 | met on the schematic |
-| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.4086 | V | ff_hot | 1.4039 | 1.4086 | met on the schematic |
+| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, lowest | at least 1.35 | 1.4006 | V | ss_cold | 1.4006 | 1.4016 | met on the schematic |
+| Regulated output as 0 dBm arrives on the biased front end, 0.5 uA load, highest | at most 1.45 | 1.4047 | V | ff_hot | 1.4028 | 1.4047 | met on the schematic |
 | Rectified node through the reader frame at -8 dBm, highest | at most 1.95 | 1.87 | V | tt iload=0.5u | 1.87 | 1.87 | met on the schematic |
-| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 69.265 | us | ss_cold restart=1 tramp=1u | 40.103 | 69.265 | met on the schematic |
+| Restart from a store left at 0.65 V with the bias off, fed 15 uA, to a regulated output within 1.35 to 1.45 V | at most 200 | 77.442 | us | ss_cold restart=1 tramp=1u | 44.723 | 77.442 | met on the schematic |
+| Regulated output from a vrec ramp of 10 and 30 us, highest, at the ends of the load range | at most 1.45 | 1.4017 | V | ff_hot iload=0.5u tramp=10u | 1.4002 | 1.4017 | met on the schematic |
+| Regulated output from a vrec ramp of 1 and 100 us, 1 uA load, highest | at most 1.45 | 1.4016 | V | ff_hot tramp=1u | 1.4004 | 1.4016 | met on the schematic |
+| Regulated output through a restart from a store left at 0.65 V, highest | at most 1.45 | 1.4015 | V | ff_hot restart=1 tramp=1u | 1.4006 | 1.4015 | met on the schematic |
 | Largest voltage across any two terminals of a device of the modulator, rectifier or envdet at 0 dBm, both tx states | at most 1.95 | 1.9428 | V | ff_hot | 1.6998 | 1.9428 | met on the schematic |
 | Untrimmed comparator hysteresis at ff, 70 C, 40 fixed-seed mismatch samples | at least 20, at most 80 | 41.667 | mV | ff_hot sample 26 | 41.667 | 58.114 | met on the schematic |
 | Untrimmed comparator hysteresis at a common mode of 0.05 V, 40 fixed-seed mismatch samples | at least 20, at most 80 | 38.467 | mV | ss_cold vcm=0.05 sample 26 | 38.467 | 53.91 | met on the schematic |
-| Front-end quiescent current with rx low, logic unloaded, no data | at most 2 | 1.8968 | uA | tt | 1.8968 | 1.8968 | met on the schematic |
+| Front-end quiescent current with rx low, logic unloaded, no data | at most 2 | 1.8966 | uA | tt | 1.8966 | 1.8966 | met on the schematic |
 | rx edges missed or added across a 12.5 us delimiter of 80% depth at 0 dBm, from CW | at most 0 | 0 | count | tt depth=0.8 pav_dbm=0 | 0 | 0 | met on the schematic |
 | vdref above venv at the end of a 12.5 us delimiter of 80% depth at 0 dBm, at least three offset sigmas of the comparator | at least 10.5 | 64.302 | mV | ff_hot depth=0.8 pav_dbm=0 | 64.302 | 112.33 | met on the schematic |
 
@@ -86,29 +87,24 @@ static hysteresis is lower.
   ss_cold and ff_hot, at 0.5 and 5 uA (errors 0 in all six frontend runs).
   At the end of the delimiter vdref sits 119.3 to 139.6 mV above venv, the
   store droops 33 to 75 mV per reader pulse, and its drift between the two
-  data-0 symbols is 0.6 to 1.9 mV. The store starts the frame at 1.87 V and
+  data-0 symbols is 0.6 to 2.4 mV. The store starts the frame at 1.87 V and
   does not pass that level, so the frame's highest vrec is its start.
 - At 0 dBm and 80% depth the delimiter bench counted no rx error at any
   corner, with vdref 64.3 (ff_hot) to 112.3 mV (ss_cold) above venv at the
   end of the delimiter.
-- That CI run of 5997de7 took 30.0 minutes of wall time and 194.1
-  CPU-minutes (user 11545.8 s and system 102.4 s, from `/usr/bin/time`
-  around `.ci/run`) on an 8-core machine with nothing else running. A
-  clean-clone CI run of e693b6d (the same design; 5997de7 adds records and
-  documents) on the same machine and day printed the same table in 28.1
-  minutes of wall time and 180.2 CPU-minutes (user 10724.7 s, system
-  90.3 s), with one niced record run beside it for its first minute and five
-  for its last 5 minutes; the two runs differ by 13.9 CPU-minutes with no
-  change that CI simulates, which was not traced. A clean-clone CI run of
-  aac3fe5 (the model, logic and datasheet commit) on an 8-core machine of
-  the same kind on 2026-12-24, before a restart, with 7 to 14 record runs
-  beside it, took 45.7 minutes of wall
-  time and 183.4 CPU-minutes (user 10864.3 s, system 139.3 s), so the run of
-  5997de7 is 10.7 CPU-minutes over it. All these runs are over the
-  project's budget of 150 CPU-minutes. In the run of 5997de7, read from
-  each run folder's file times, the six co-simulated frontend runs took
-  81.2 minutes between them (13.1 to 14.2 each), clamp's three runs 26.4,
-  delimiter's 17.9 and stress's 8.0.
+- That CI run of be2735d took 45.7 minutes of wall time and 201.9
+  CPU-minutes (user 11964.1 s and system 152.2 s, from `/usr/bin/time`
+  around `.ci/run`) on an 8-core machine, with 15 record runs at a lower
+  priority beside it (nice 5), so its wall time is not that of an idle
+  machine. It is 7.8 CPU-minutes over the clean-clone run of 5997de7
+  (30.0 minutes, 194.1 CPU-minutes, nothing else running). The 12 runs of
+  the start-up's overshoot rows are new in it; how much of the difference
+  they make, and how much the neighbouring runs, was not traced. Both runs
+  are over the project's budget of 150 CPU-minutes. In
+  the run of be2735d, read from each run folder's file times, the six
+  co-simulated frontend runs took 24.8 to 26.8 minutes of wall time each,
+  clamp's three runs 14.1 to 16.9 and startup's 21 runs 5.9 minutes
+  between them.
 - signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
   decks, an LVS match, rect_vout on the extracted netlist, and a planted
   layout fault that LVS refuses. revtag.toml plants a divider slip that
@@ -244,7 +240,7 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make test` | measurement tests | |
 | `make signoff` | every check of signoff/revtag.toml | README results |
 | `make crossings` | each block's shortest bench at the eight crossings of records/records.toml (about 45 min on 5 cores with J=5) | doc/crossings.rst |
-| `make wake` | the whole front end from an empty store at -8 dBm, 1 and 5 uA on vreg, at each corner (about an hour a corner alone, 97 to 99 minutes beside other record runs; one thread each, J=3 runs them side by side) | doc/design_notes.rst |
+| `make wake` | the whole front end from an empty store at -8 dBm, 1 and 5 uA on vreg, at each corner (about an hour of CPU a run, 73 to 76 minutes beside up to 9 other record runs; one thread each, J=6 runs them side by side) | doc/design_notes.rst |
 | `make model` | the model bench at tt, ss_cold and ff_hot | doc/design_notes.rst |
 | `make model_params` | the model bench at tt, written to model/revtag_tt.params | model/revtag_tt.params |
 | `make model_records` | on the model at tt: a power sweep from -14 to 0 dBm through the reader frame, the long command frame and the wake | doc/design_notes.rst |
@@ -256,8 +252,8 @@ rectifier.toml), prints signoff/pending and its own CPU time.
 | `make quiescent` | iq at vrec 1.8 V in both latch states and the modulator's supply current in both tx states, at each corner | doc/datasheet.rst |
 | `make demod_records` | demod at -8, -4 and 0 dBm with 80, 90 and 100% depth and at -11 dBm with 90%, at each corner (about 10 to 20 CPU-minutes a run) | doc/design_notes.rst |
 | `make vref_records` | knee and clamp at vref 0.714 V and ldo_dc at 0.686 and 0.714 V, at each corner | doc/design_notes.rst, doc/datasheet.rst |
-| `make clamp_rail` | clamp's cold window (0 dBm onto a store at 1.75 V, bias off, vreg empty) run on for 70 us, to show where the clamp settles and whether the regulator reaches its window, at each corner (74 to 82 minutes a run beside other record runs) | doc/design_notes.rst |
-| `make late_ref` | the whole front end from an empty store with vref ramped in after vrec passes 1 V, at 0 and -8 dBm at each corner (about 120 minutes a run at 0 dBm and 90 at -8 dBm beside other record runs) | doc/design_notes.rst |
+| `make clamp_rail` | clamp's cold window (0 dBm onto a store at 1.75 V, bias off, vreg empty) run on for 70 us, to show where the clamp settles and whether the regulator reaches its window, at each corner (74 to 82 minutes a run beside a few other record runs, 143 to 148 beside 15 and a CI run) | doc/design_notes.rst |
+| `make late_ref` | the whole front end from an empty store with vref ramped in after vrec passes 1 V, at 0 and -8 dBm at each corner (about 120 minutes a run at 0 dBm and 90 at -8 dBm beside a few other record runs, 175 to 179 and 154 to 156 beside 15 and a CI run) | doc/design_notes.rst |
 | `make datasheet` | the datasheet's curves from the recorded runs in build/records, making any that is missing | doc/*.png |
 
 ## Benches
