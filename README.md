@@ -92,19 +92,16 @@ static hysteresis is lower.
 - At 0 dBm and 80% depth the delimiter bench counted no rx error at any
   corner, with vdref 64.3 (ff_hot) to 112.3 mV (ss_cold) above venv at the
   end of the delimiter.
-- That CI run of be2735d took 45.7 minutes of wall time and 201.9
-  CPU-minutes (user 11964.1 s and system 152.2 s, from `/usr/bin/time`
-  around `.ci/run`) on an 8-core machine, with 15 record runs at a lower
-  priority beside it (nice 5), so its wall time is not that of an idle
-  machine. It is 7.8 CPU-minutes over the clean-clone run of 5997de7
-  (30.0 minutes, 194.1 CPU-minutes, nothing else running). The 12 runs of
-  the start-up's overshoot rows are new in it; how much of the difference
-  they make, and how much the neighbouring runs, was not traced. Both runs
-  are over the project's budget of 150 CPU-minutes. In
-  the run of be2735d, read from each run folder's file times, the six
-  co-simulated frontend runs took 24.8 to 26.8 minutes of wall time each,
-  clamp's three runs 14.1 to 16.9 and startup's 21 runs 5.9 minutes
-  between them.
+- A clean-clone CI run of af89ad9 (be2735d's design; the commits between
+  change documents and records only) printed the same table in 23.7 minutes
+  of wall time and 151.4 CPU-minutes (user 8982.7 s and system 102.8 s, from
+  `/usr/bin/time` around `.ci/run`) on an 8-core machine with nothing else
+  running, 1.4 CPU-minutes over the project's budget of 150. The run of
+  be2735d took 45.7 minutes and 201.9 CPU-minutes with 15 record runs at a
+  lower priority beside it, so contention alone added about 50 CPU-minutes
+  there. The clean-clone run of 5997de7, before the start-up's 12 overshoot
+  runs, read 194.1 CPU-minutes with nothing else running; the gap to the
+  run of af89ad9 was not traced.
 - signoff/rectifier.toml holds the drawn core alone: zero DRC errors in both
   decks, an LVS match, rect_vout on the extracted netlist, and a planted
   layout fault that LVS refuses. revtag.toml plants a divider slip that
